@@ -1,0 +1,56 @@
+altrefbuffer bias start-up on a supply ramp and on a re-enable
+
+* supplies ramped from 0 in 10 us, with ripple on vdda
+vramp vdda_ramp 0 pwl(0 0 10u {vdd})
+vripple vdda vdda_ramp sin(0 10m 10k)
+vddd vddd 0 pwl(0 0 10u {vdig})
+
+* the bias draws through its own sense source so that its current is read alone
+vsense vdda vdda_core dc 0
+
+vref ref_source 0 dc 0.6
+rref ref_source vref 10k
+
+* en_start follows vddd up, en_bias and en_amp at 12 us, all low at 16 us, again from 18 us
+vstart start_source 0 pwl(0 0 10u {vdig} 16u {vdig} 16.001u 0 18u 0 18.001u {vdig})
+vbias bias_source 0 pwl(0 0 12u 0 12.001u {vdig} 16u {vdig} 16.001u 0 18.1u 0 18.101u {vdig})
+vamp amp_source 0 pwl(0 0 12.1u 0 12.101u {vdig} 16u {vdig} 16.001u 0 18.2u 0 18.201u {vdig})
+rstart start_source start_in 50
+rbias bias_source bias_in 50
+ramp amp_source amp_in 50
+xbuf_start start_in 0 0 vddd vddd en_start sky130_fd_sc_hd__buf_2
+xbuf_bias bias_in 0 0 vddd vddd en_bias sky130_fd_sc_hd__buf_2
+xbuf_amp amp_in 0 0 vddd vddd en_amp sky130_fd_sc_hd__buf_2
+
+* leaf blocks as in altref_top, with the bias on vdda_core
+xpd vdda 0 en_start en_bias en_amp pgate ngate vout start start_b bias_b amp_b chg chg_b altref_pd
+xbias vdda_core 0 start start_b pgate ngate altref_bias
+xamp vdda 0 vref tap vout pgate bias_b amp_b chg chg_b altref_amp
+xdiv vout tap 0 altref_div
+cload vout 0 2p
+
+.control
+save i(vsense) v(vout)
+tran 2n 20u
+* each sample is one clock after a step, the time the sequencer allows
+meas tran i_ramp find i(vsense) at=11.95u
+meas tran i_bias find i(vsense) at=12.095u
+meas tran i_amp find i(vsense) at=14u
+meas tran i_restart find i(vsense) at=18.095u
+meas tran i_rebias find i(vsense) at=18.195u
+meas tran i_reamp find i(vsense) at=20u
+let samples = vector(6)
+let samples[0] = i_ramp
+let samples[1] = i_bias
+let samples[2] = i_amp
+let samples[3] = i_restart
+let samples[4] = i_rebias
+let samples[5] = i_reamp
+let core_ua = vecmin(samples)*1e6
+let ramp_ua = i_ramp*1e6
+let restart_ua = i_restart*1e6
+echo "core_ua = $&core_ua"
+echo "core_after_ramp_ua = $&ramp_ua"
+echo "core_after_restart_ua = $&restart_ua"
+.endc
+.end

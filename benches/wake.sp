@@ -1,0 +1,48 @@
+altrefbuffer wake-up from EN, sequencer in the loop
+
+.include $ROOT/build/altref_top.spice
+
+* supplies with 10 kHz ripple on vdda
+vdda vdda 0 dc {vdd} sin({vdd} 10m 10k)
+vddd vddd 0 dc {vdig}
+
+vref ref_source 0 dc 0.6
+rref ref_source vref 10k
+
+* 10 MHz clock, EN rising 5 ns after a clock edge, both through 50 ohm
+vclk clk_source 0 pulse(0 {vdig} 50n 1n 1n 49n 100n)
+ven en_source 0 pwl(0 0 1055n 0 1056n {vdig})
+rclk clk_source clk 50
+ren en_source en 50
+cclk clk 0 20f
+cen en 0 20f
+
+* sequencer
+* The input bridge has one threshold. Between two thresholds it sends U, which Icarus takes
+* as x, and the 0 to x and x to 1 steps then count as two rising clock edges.
+abridge_in [clk en] [clk_d en_d] bridge_in
+.model bridge_in adc_bridge in_low={0.5*vdig} in_high={0.5*vdig}
+aseq [clk_d en_d] [start_d bias_d amp_d ready_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/altref_seq_cosim.vvp"]
+abridge_out [start_d bias_d amp_d ready_d] [seq_start seq_bias seq_amp ready] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdig} t_rise=0.2n t_fall=0.2n
+
+* enable buffers on vddd, as the routed sequencer drives them
+xbuf_start seq_start 0 0 vddd vddd en_start sky130_fd_sc_hd__buf_2
+xbuf_bias seq_bias 0 0 vddd vddd en_bias sky130_fd_sc_hd__buf_2
+xbuf_amp seq_amp 0 0 vddd vddd en_amp sky130_fd_sc_hd__buf_2
+cw_start en_start 0 10f
+cw_bias en_bias 0 10f
+cw_amp en_amp 0 10f
+
+xtop vdda 0 vref vout en_start en_bias en_amp altref_top
+cload vout 0 2p
+
+.control
+save v(vout) v(en) v(en_amp) v(ready)
+tran 0.5n 5.5u 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(vout) v(en) v(en_amp) v(ready)
+.endc
+.end

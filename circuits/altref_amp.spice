@@ -1,0 +1,42 @@
+.subckt altref_amp vdda vss inp inn out pgate bias_b amp_b chg chg_b
+
+* tail
+xmt tsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 units, 10 uA
+* the series switches are regular vt because an off lvt switch leaks hundreds of nA at ff_hot
+xst tail bias_b tsrc vdda sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ under 10 mV at 10 uA, ss_cold
+
+* input pair
+* the n-well is on vdda, so the pair stays saturated at fast pmos and 125 C
+* it costs 30 mV of tail headroom at ss_cold
+xm1a n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 150 um2 a side for offset, l for gain
+xm1b n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ second half of m1
+xm2a nd inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 150 um2 a side for offset, l for gain
+xm2b nd inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ second half of m2
+
+* mirror load and hold switch
+xm3 nd nd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit, 12 um2 for offset, l for gain
+xm4 n1 nd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit
+xsh n1 amp_b nd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 20 mV at 5 uA, ss_cold
+
+* second stage
+xm6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=96 l=2 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ 16 mirror units at 80 uA, no systematic offset
+xml lsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=88 l=1 nf=22 ad=12.76 as=13.92 pd=94.38 ps=103 $ 22 units, 110 uA
+xsl out bias_b lsrc vdda sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=10 ad=23.2 as=27.84 pd=162.9 ps=195.5 $ under 30 mV at 110 uA, ss_cold
+
+* compensation
+xrz n1 nc vss sky130_fd_pr__res_high_po w=1.41 l=10 $ 4 kohm, over 5/gm2 at every corner, its zero adds damping at ff_hot
+xcc nc out sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.15 pF, beta*ft from 3.5 to 4.7 MHz
+
+* replica charger
+xmr rsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 20 units, 100 uA
+xsc rd chg_b rsrc vdda sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ regular vt for leakage
+xmd rd rd vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4 $ 20 mirror units
+xsr nd chg rd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm at 100 uA
+
+* wires
+cw_out out vss 10f
+cw_n1 n1 vss 3f
+cw_nd nd vss 3f
+cw_tail tail vss 3f
+cw_pgate pgate vss 5f
+.ends

@@ -1,0 +1,64 @@
+* altref_bias
+
+.subckt altref_bias vdda vss start start_b pgate ngate
+
+* pmos mirror
+* shared current-source unit, 5 uA at tt
+xmp1 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* nmos pair, ratio 4
+* moderate inversion at 5 uA, l=1 to keep dibl low
+xmn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2 pgate ngate source vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* core source resistor
+* one res_high_po device so that its length can be changed in one place
+xrs source vss vss sky130_fd_pr__res_high_po w=1.41 l=50
+
+* gate line decoupling
+* about 1 pF to vdda so that the current sources follow the supply
+xcd pgate vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* start-up sense
+* long stack with its gates on vss, so that no gate edge couples into the sense node
+xms1 sense1 vss vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms2 sense2 vss sense1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms3 sense3 vss sense2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms4 sense4 vss sense3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms5 sense5 vss sense4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms6 sense vss sense5 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pull-down far stronger than the stack at every corner
+xmsn sense ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* precharge while start is low, so the starter is armed at once when start rises
+xmpre sense start vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* starter
+* enable in series, open while start is low so nothing fights the park switches
+xmst pgate done_b kick vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsd pgate sense kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmen kick start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* landing detector
+* compares a unit of the diode with a unit of the degenerated device
+xmda da_n ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdb db_n ngate source vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsa da done_b da_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsb trip done_b db_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmma da da vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmmb trip da vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrt trip start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* done latch
+xmrs done_b start vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmset done_b trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmip done done_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmin done done_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkp done_b done vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkn done_b done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire loads
+cw_pgate pgate vss 20f
+cw_ngate ngate vss 5f
+
+.ends altref_bias

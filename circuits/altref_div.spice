@@ -1,0 +1,20 @@
+.subckt altref_div top tap vss
+
+* units in placement order, dummy a b b a a b b a dummy
+* string a runs from top to tap, string b from tap to vss
+* every unit is 5 kohm (w=1.41 l=20.5), four a string, for 30 uA at 1.2 V
+xrd1 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ end dummy, carries no current
+xra1 top a1 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrb1 tap b1 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrb2 b1 b2 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xra2 a1 a2 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xra3 a2 a3 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrb3 b2 b3 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrb4 b3 vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xra4 a3 tap vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrd2 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ end dummy, carries no current
+
+* wires
+cw_top top vss 3f
+cw_tap tap vss 3f
+.ends

@@ -1,0 +1,74 @@
+"""Wake-up figures from the wake testbench's table.
+
+    python3 -m measure.wake FILE [--supply-trace NAME]
+
+FILE is read from $SIGNOFF_DIR when it is not found as given. Times are from EN rising
+at the EN pin; the step itself is analysed from the amplifier's release (en_amp at the
+analog top).
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from .settling import analyse_step
+from .waveform import MeasurementError, crossing, read_table, trace
+
+
+def locate(name):
+    if os.path.exists(name):
+        return name
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder and os.path.exists(os.path.join(folder, name)):
+        return os.path.join(folder, name)
+    raise MeasurementError(f"{name}: no such file here or in SIGNOFF_DIR")
+
+
+def figures(table, path, logic_high):
+    time = trace(table, "time", path)
+    vout = trace(table, "v(vout)", path)
+    half = logic_high / 2
+    t_en = crossing(time, trace(table, "v(en)", path), half)
+    t_release = crossing(time, trace(table, "v(en_amp)", path), half, after=t_en)
+    t_ready = crossing(time, trace(table, "v(ready)", path), half, after=t_en)
+
+    step = analyse_step(time, vout, t_release)
+    return {
+        "t_wake_us": (t_release - t_en + step.t_settle) * 1e6,
+        "overshoot_pct": step.overshoot_pct,
+        "vout_v": step.final,
+        "slew_v_per_us": step.slew_rate * 1e-6,
+        "t_cross_us": step.t_cross * 1e6,
+        "t_settle_us": step.t_settle * 1e6,
+        "damping_tail": step.damping,
+        "ready_us": (t_ready - t_en) * 1e6,
+        "release_us": (t_release - t_en) * 1e6,
+        "fit_rms_pct": step.fit_rms * 100,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.wake")
+    parser.add_argument("file")
+    parser.add_argument("--logic-high", type=float,
+                        default=float(os.environ.get("SIGNOFF_VDIG",
+                                                     os.environ.get("SIGNOFF_VDD", "1.8"))))
+    args = parser.parse_args(argv)
+    try:
+        path = locate(args.file)
+        values = figures(read_table(path), path, args.logic_high)
+    except MeasurementError as error:
+        print(f"measure.wake: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        if not np.isfinite(value):
+            print(f"measure.wake: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,70 @@
+"""Reading ngspice wrdata tables."""
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_table(path):
+    """Return {name: column} from a wrdata file written with wr_vecnames and wr_singlescale.
+
+    Lines starting with '#' are comments. The first other line names the columns.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from error
+
+    rows = []
+    names = None
+    for number, line in enumerate(lines, start=1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = text.split()
+        if names is None:
+            names = fields
+            if len(set(names)) != len(names):
+                raise MeasurementError(f"{path}:{number}: repeated column name")
+            continue
+        if len(fields) != len(names):
+            raise MeasurementError(
+                f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: not a number ({error})") from error
+
+    if names is None:
+        raise MeasurementError(f"{path}: empty file")
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two data rows")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: value that is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def trace(table, name, path="table"):
+    """One column, by name, or a clear error naming what is there."""
+    if name not in table:
+        raise MeasurementError(
+            f"{path}: no trace {name!r} (traces: {', '.join(sorted(table))})")
+    return table[name]
+
+
+def crossing(time, values, level, rising=True, after=None):
+    """First time after `after` that values cross level in the given sense."""
+    above = values >= level if rising else values <= level
+    start = 0 if after is None else int(np.searchsorted(time, after))
+    for index in range(max(start, 1), len(time)):
+        if above[index] and not above[index - 1]:
+            v0, v1 = values[index - 1], values[index]
+            t0, t1 = time[index - 1], time[index]
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    sense = "rising" if rising else "falling"
+    raise MeasurementError(f"no {sense} crossing of {level:g}")

@@ -1,0 +1,18 @@
+`timescale 1ns / 1ps
+
+// d_cosim maps the first node of each bracket to the most significant bit
+module altref_seq_cosim (
+    input  logic [1:0] in_vector,
+    output logic [3:0] out_vector
+);
+
+    altref_seq sequencer (
+        .clk      (in_vector[1]),
+        .en       (in_vector[0]),
+        .en_start (out_vector[3]),
+        .en_bias  (out_vector[2]),
+        .en_amp   (out_vector[1]),
+        .ready    (out_vector[0])
+    );
+
+endmodule

@@ -1,0 +1,191 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import stb, wake
+from measure.poles import dominant_pair, fit_dominant_pair
+from measure.settling import analyse_step, settle_time
+from measure.waveform import MeasurementError, read_table
+
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(CASES))
+import make_cases  # noqa: E402
+
+START = make_cases.STEP["start"]
+RHO = make_cases.STEP["slew_rate"]
+OMEGA_3 = make_cases.STEP["omega_3"]
+
+
+def load(name):
+    table = read_table(CASES / name)
+    return table["time"], table["v(vout)"]
+
+
+def close(value, expected, share):
+    return abs(value - expected) <= share * abs(expected)
+
+
+# closed-form steps
+
+def test_rising_step_gives_slew_rate_crossover_and_pair():
+    time, out = load("step_rise.dat")
+    _, _, t_cross, omega_k = make_cases.two_pole_step(1.25)
+    step = analyse_step(time, out, START)
+    assert step.direction == 1
+    assert close(step.slew_rate, RHO, 0.02)
+    assert not close(step.slew_rate, 2 * RHO, 0.3) and not close(step.slew_rate, RHO / 2, 0.3)
+    assert abs(step.t_cross - t_cross) < 3e-9
+    assert close(step.damping, 1.25, 0.03)
+    assert close(step.omega_k, omega_k, 0.03)
+    assert close(step.final, 1.2, 1e-4)
+    assert step.overshoot_pct < 0.01
+
+
+def test_falling_step_is_measured_as_falling():
+    rise = analyse_step(*load("step_rise.dat"), START)
+    fall = analyse_step(*load("step_fall.dat"), START)
+    assert fall.direction == -1
+    assert close(fall.slew_rate, -RHO, 0.02)
+    assert abs(fall.t_cross - rise.t_cross) < 3e-9
+    assert close(fall.damping, rise.damping, 0.01)
+    assert abs(fall.t_settle - rise.t_settle) < 3e-9
+    assert abs(fall.final) < 1e-4
+
+
+def test_underdamped_step_reads_below_one():
+    time, out = load("step_underdamped.dat")
+    step = analyse_step(time, out, START)
+    assert close(step.damping, 0.7, 0.03)
+    assert step.overshoot_pct > 0.5
+
+
+def test_one_pole_settling_time_is_the_closed_form():
+    time, out = load("step_one_pole.dat")
+    step = analyse_step(time, out, START)
+    t_cross = 1.2 / RHO - 1 / OMEGA_3
+    band = 1e-3 * 1.2
+    expected = t_cross + math.log(RHO / OMEGA_3 / band) / OMEGA_3
+    assert abs(step.t_settle - expected) < 4e-9
+    assert close(step.slew_rate, RHO, 0.02)
+    assert step.damping > 3
+
+
+def test_doubled_slew_rate_is_seen():
+    time, out, _, _ = make_cases.two_pole_step(1.25, rho=2 * RHO)
+    step = analyse_step(time, out, START)
+    assert close(step.slew_rate, 2 * RHO, 0.02)
+
+
+def test_halved_pair_frequency_is_seen():
+    time, out, _, omega_k = make_cases.two_pole_step(1.25, omega_3=OMEGA_3 / 2)
+    step = analyse_step(time, out, START)
+    assert close(step.omega_k, omega_k, 0.03)
+    assert close(step.omega_k, 2 * 1.25 * OMEGA_3 / 2, 0.03)
+
+
+# picking the worst
+
+def settled_with_two_excursions(first, second):
+    time = np.linspace(0, 10e-6, 10001)
+    out = np.clip((time - 0.5e-6) / 1e-6, 0.0, 1.0)
+    out[(time > 2e-6) & (time < 2.5e-6)] += first
+    out[(time > 4e-6) & (time < 4.5e-6)] += second
+    return time, out
+
+
+@pytest.mark.parametrize("first, second", [(0.004, 0.002), (0.002, 0.004)])
+def test_overshoot_is_the_larger_peak_in_either_order(first, second):
+    time, out = settled_with_two_excursions(first, second)
+    step = analyse_step(time, out, 0.5e-6)
+    assert close(step.overshoot_pct, 0.4, 0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.004, 0.002), (0.002, 0.004)])
+def test_settling_is_the_last_exit_in_either_order(first, second):
+    time, out = settled_with_two_excursions(first, second)
+    assert abs(settle_time(time, out, 1.0, 1e-3, 0.0) - 4.5e-6) < 2e-9
+
+
+@pytest.mark.parametrize("order", [[-1.0, -3.0, -100.0], [-100.0, -3.0, -1.0],
+                                   [-3.0, -100.0, -1.0]])
+def test_dominant_pair_is_the_two_lowest_real_poles_in_any_order(order):
+    omega_k, zeta = dominant_pair(np.array(order))
+    assert close(omega_k, math.sqrt(3.0), 1e-9)
+    assert close(zeta, 4.0 / (2 * math.sqrt(3.0)), 1e-9)
+
+
+@pytest.mark.parametrize("order", [[-5.0, -1 + 1j, -1 - 1j], [-1 - 1j, -5.0, -1 + 1j]])
+def test_dominant_pair_prefers_a_lower_complex_pair(order):
+    omega_k, zeta = dominant_pair(np.array(order))
+    assert close(omega_k, math.sqrt(2.0), 1e-9)
+    assert close(zeta, 1 / math.sqrt(2.0), 1e-9)
+
+
+def test_right_half_plane_pole_is_refused():
+    with pytest.raises(MeasurementError):
+        dominant_pair(np.array([-1.0, 2.0]))
+
+
+# AC pole pair
+
+def test_three_pole_response_gives_the_dominant_damping():
+    table = read_table(CASES / "ac_three_pole.dat")
+    omega_k, zeta, _, _ = fit_dominant_pair(table["frequency"], table["re"] + 1j * table["im"])
+    assert close(zeta, make_cases.AC["zeta"], 0.01)
+    assert close(omega_k, make_cases.AC["omega_k"], 0.01)
+
+
+@pytest.mark.parametrize("zeta", [0.6, 1.0, 1.6])
+def test_pair_with_a_zero_and_two_far_poles(zeta):
+    frequency = np.logspace(3, 9, 301)
+    s = 2j * math.pi * frequency
+    omega_k = 2 * math.pi * 8e6
+    response = (2 * omega_k ** 2 * (1 + s / (2 * math.pi * 60e6))
+                / ((s * s + 2 * zeta * omega_k * s + omega_k ** 2)
+                   * (1 + s / (2 * math.pi * 90e6)) * (1 + s / (2 * math.pi * 400e6))))
+    fitted_omega, fitted_zeta, _, _ = fit_dominant_pair(frequency, response)
+    assert close(fitted_zeta, zeta, 0.02)
+    assert close(fitted_omega, omega_k, 0.02)
+
+
+# inputs that must fail
+
+def test_missing_trace_fails():
+    with pytest.raises(MeasurementError, match="no trace 'v\\(en_amp\\)'"):
+        path = CASES / "step_no_release.dat"
+        wake.figures(read_table(path), path, 1.8)
+
+
+def test_empty_file_fails():
+    with pytest.raises(MeasurementError, match="empty"):
+        read_table(CASES / "empty.dat")
+
+
+def test_garbled_line_fails_with_its_number():
+    with pytest.raises(MeasurementError, match="garbled.dat:5: not a number"):
+        read_table(CASES / "garbled.dat")
+
+
+def test_absent_file_fails():
+    with pytest.raises(MeasurementError, match="cannot read"):
+        read_table(CASES / "absent.dat")
+
+
+def test_unsettled_record_fails():
+    time, out = load("step_rise.dat")
+    keep = time < START + 0.3e-6
+    with pytest.raises(MeasurementError):
+        analyse_step(time[keep], out[keep], START)
+
+
+def test_command_line_figures_and_failure(capsys):
+    assert wake.main([str(CASES / "step_rise.dat")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert close(float(printed["slew_v_per_us"]), 5.0, 0.02)
+    assert close(float(printed["ready_us"]), 2.2, 0.01)
+    assert close(float(printed["release_us"]), 0.39, 0.01)
+    assert wake.main([str(CASES / "step_no_release.dat")]) == 1
+    assert stb.main([str(CASES / "garbled.dat")]) == 1
