@@ -1,0 +1,80 @@
+altrefbuffer loop stability, Tian probe between the divider tap and the inverting input
+
+vdda vdda 0 dc {vdd}
+vsense vdda vdda_core dc 0
+
+vref ref_source 0 dc 0.6 ac 0
+rref ref_source vref 10k
+
+ven en_source 0 dc {vdig}
+rstart en_source en_start 50
+rbias en_source en_bias 50
+ramp en_source en_amp 50
+
+* leaf blocks as in altref_top, with the probe opening the loop at the inverting input
+xpd vdda 0 en_start en_bias en_amp pgate ngate vout start start_b bias_b amp_b chg chg_b altref_pd
+xbias vdda_core 0 start start_b pgate ngate altref_bias
+xamp vdda 0 vref inn vout pgate bias_b amp_b chg chg_b altref_amp
+xdiv vout tap 0 altref_div
+cload vout 0 2p
+
+* Tian probe
+vprobe tap inn dc 0 ac 0
+iprobe 0 tap dc 0 ac 0
+
+.control
+save v(vout) v(vref) v(tap) v(inn) i(vprobe) i(vsense)
+op
+let core_ua = i(vsense)*1e6
+let vout_v = v(vout)
+echo "op_core_ua = $&core_ua"
+echo "op_vout_v = $&vout_v"
+
+* A dead buffer still gives a loop on the divider, so nothing is measured unless it works.
+if abs(vout_v - 1.2) < 0.018
+
+  * voltage injection
+  alter @vprobe[acmag] = 1
+  ac dec 40 1k 1g
+  let tv = -v(tap)/v(inn)
+  let tv_keep = tv
+
+  * current injection into the tap
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 40 1k 1g
+  let ti = -(1 - i(vprobe))/i(vprobe)
+
+  * double injection
+  let loop = ({ac1.tv_keep}*ti - 1)/({ac1.tv_keep} + ti + 2)
+  let loop_db = vdb(loop)
+  let loop_deg = cph(loop)*180/pi
+  meas ac ugf when loop_db=0 fall=1
+  meas ac phase_at_ugf find loop_deg when loop_db=0 fall=1
+  meas ac f180 when loop_deg=-180 fall=1
+  let pm_deg = 180 + phase_at_ugf
+  let ugf_mhz = ugf*1e-6
+  let dc_gain_db = loop_db[0]
+  echo "pm_deg = $&pm_deg"
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "loop_gain_db = $&dc_gain_db"
+  if f180 > 0
+    meas ac gain_at_f180 find loop_db at=f180
+    let gm_db = -gain_at_f180
+    echo "gm_db = $&gm_db"
+  end
+
+  * closed loop from the amplifier's own input, for the dominant-pair fit
+  alter @iprobe[acmag] = 0
+  alter @vref[acmag] = 1
+  ac dec 40 1k 1g
+  let re = real(v(vout)/v(vref))
+  let im = imag(v(vout)/v(vref))
+  set wr_singlescale
+  set wr_vecnames
+  wrdata stb.dat re im
+else
+  echo "operating point is not the working one: no loop figure"
+end
+.endc
+.end
