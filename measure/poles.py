@@ -39,9 +39,13 @@ def fit_rational(omega, response, poles, zeros, iterations=30):
 
 
 def dominant_pair(poles):
-    """The pole pair nearest the origin: a complex conjugate pair, or the two lowest real poles.
+    """The pole pair that holds the pole nearest the origin.
 
-    Returns (omega_k, zeta) of s**2 + 2*zeta*omega_k*s + omega_k**2.
+    A complex lowest pole pairs with its conjugate. A real lowest pole pairs with the next
+    pole by magnitude: a real one gives a real pair, and a complex one means the nearest pair
+    is that conjugate pair, which is then the one judged. A real pole is never paired with a
+    farther real pole across a complex pair. Returns (omega_k, zeta) of
+    s**2 + 2*zeta*omega_k*s + omega_k**2.
     """
     poles = np.asarray(poles, dtype=complex)
     if poles.size < 2:
@@ -49,21 +53,21 @@ def dominant_pair(poles):
     if np.any(poles.real >= 0):
         raise MeasurementError("a fitted pole is not in the left half-plane")
 
-    real = sorted((p.real for p in poles if abs(p.imag) <= 1e-6 * abs(p)), key=abs)
-    upper = [p for p in poles if p.imag > 1e-6 * abs(p)]
-    candidates = []
-    if len(real) >= 2:
-        candidates.append((real[0], real[1]))
-    for p in upper:
-        candidates.append((p, np.conj(p)))
-    if not candidates:
+    def is_real(p):
+        return abs(p.imag) <= 1e-6 * abs(p)
+
+    # each conjugate pair once, by its upper member, nearest the origin first
+    ordered = sorted((p for p in poles if is_real(p) or p.imag > 0), key=abs)
+    lowest = ordered[0]
+    if not is_real(lowest):
+        first, second = lowest, np.conj(lowest)
+    elif len(ordered) < 2:
         raise MeasurementError("no pole pair")
-
-    def size(pair):
-        return float(np.sqrt(abs(pair[0] * pair[1])))
-
-    first, second = min(candidates, key=size)
-    omega_k = size((first, second))
+    elif is_real(ordered[1]):
+        first, second = lowest.real, ordered[1].real
+    else:
+        first, second = ordered[1], np.conj(ordered[1])
+    omega_k = float(np.sqrt(abs(first * second)))
     zeta = float(-(first + second).real / (2 * omega_k))
     return omega_k, zeta
 

@@ -124,6 +124,14 @@ def test_dominant_pair_prefers_a_lower_complex_pair(order):
     assert close(zeta, 1 / math.sqrt(2.0), 1e-9)
 
 
+@pytest.mark.parametrize("order", [[-1.0, -10 + 5j, -10 - 5j, -100.0],
+                                   [-100.0, -10 - 5j, -1.0, -10 + 5j]])
+def test_a_real_pole_is_not_paired_across_a_complex_pair(order):
+    omega_k, zeta = dominant_pair(np.array(order))
+    assert close(omega_k, math.sqrt(125.0), 1e-9)
+    assert close(zeta, 10 / math.sqrt(125.0), 1e-9)
+
+
 def test_right_half_plane_pole_is_refused():
     with pytest.raises(MeasurementError):
         dominant_pair(np.array([-1.0, 2.0]))
