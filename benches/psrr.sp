@@ -1,27 +1,34 @@
 altrefbuffer supply rejection, enables high
 
-.include $ROOT/build/altref_top.spice
-
+* leaf blocks as in altref_top, with the core's supply sensed
 vdda vdda 0 dc {vdd} ac 1
-vddd vddd 0 dc {vdig}
+vsense vdda vdda_core dc 0
 
 vref ref_source 0 dc 0.6
 rref ref_source vref 10k
 
+* hold_core = 1 keeps en_start low: the recorded run with the core held off
+.param hold_core = 0
 ven en_source 0 dc {vdig}
-rstart en_source en_start 50
+vstart start_source 0 dc {vdig * (1 - hold_core)}
+rstart start_source en_start 50
 rbias en_source en_bias 50
 ramp en_source en_amp 50
 
-xtop vdda 0 vref vout en_start en_bias en_amp altref_top
+xpd vdda 0 en_start en_bias en_amp pgate ngate vout start start_b bias_b amp_b chg chg_b altref_pd
+xbias vdda_core 0 start start_b pgate ngate altref_bias
+xamp vdda 0 vref tap vout pgate bias_b amp_b chg chg_b altref_amp
+xdiv vout tap 0 altref_div
 cload vout 0 2p
 
 .control
-save v(vout) i(vdda)
+save v(vout) i(vdda) i(vsense)
 op
 let iq_ua = -i(vdda)*1e6
+let core_ua = i(vsense)*1e6
 let vout_v = v(vout)
 echo "op_iq_ua = $&iq_ua"
+echo "op_core_ua = $&core_ua"
 echo "op_vout_v = $&vout_v"
 
 * An operating point in the zero-current state leaves vout on the divider and reads a

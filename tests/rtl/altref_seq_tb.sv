@@ -196,7 +196,7 @@ module altref_seq_tb;
         drop_en_and_check("state above 20");
 
         $display("%0d passed, %0d failed", passed, failed);
-        $display("failures = %0d", failed + unknown_outputs);
+        $display("rtl_failures = %0d", failed);
         $display("unknown_outputs = %0d", unknown_outputs);
         if (failed != 0 || unknown_outputs != 0)
             $fatal(1, "altref_seq_tb failed");
