@@ -1,0 +1,50 @@
+Design failures
+===============
+
+Each failure met while designing is kept here with its cause and fix. Figures are from the
+schematic, run with ``signoff sim signoff/altrefbuffer.toml BENCH --corner CORNER``.
+
+Series switches leaked at ff_hot
+--------------------------------
+
+Series switches of pfet_01v8_lvt (at l = 0.35 um, the least length for that device) leak too
+much when off. With them the supply bench gave 1.06 uA with EN low at ff_hot, over the 1 uA row.
+The switches are regular-vt pfet_01v8 at l = 0.25 um (w = 20 um in the tail, 160 um in the load,
+24 um in the charger), sized for under 10 mV and 30 mV of drop at ss_cold, and the supply bench
+now gives 0.21 uA at ff_hot.
+
+Held first-stage output started near 0 V
+----------------------------------------
+
+After a long power-down the held node sits near 0 V, and the 10 uA tail cannot lift it to M6's
+gate voltage in the one clock before en_amp. At release VOUT jumped to 0.20 V in 10 ns at tt
+instead of slewing. A switched replica charger (20 tail units into a 20-unit diode) now drives
+the held node between en_bias and en_amp, and the jump is down to 0.10 V.
+
+Damping read from the wrong pole pair
+-------------------------------------
+
+With Cc at 1.15 pF the stb bench at tt reported a damping of 0.99. The fitted closed-loop poles
+were a real pole at 5.8 MHz and a near-coincident pair at 35 MHz, and the measurement had picked
+whichever pair had the smallest magnitude product. A real lowest pole could also be paired with a
+far real pole across a complex pair. The measurement now takes the pair that holds the lowest
+pole, and a real lowest pole pairs with the next pole by magnitude, so a complex pair nearer than
+the second real pole is the one judged. ``test_a_real_pole_is_not_paired_across_a_complex_pair``
+holds this.
+
+Complex far pair at tt
+----------------------
+
+Cc at 1.15 pF was below the 2 pF that the damping budget needs. At 2 pF with Rz at 4 kohm the
+dominant pole was real (2.8 MHz) but the next two poles formed a complex pair near 60 MHz with a
+damping of 0.90 at tt. The pair comes from the second pole meeting the pole of Rz with C1 and the
+divider's pole at the tap. Rz was cut to 2.6 kohm, still over twice 1/gm2 at every corner, and
+the far poles became real at tt, ss_cold and ss_hot.
+
+Divider pole at ff_hot
+----------------------
+
+With Rz at 2.6 kohm, ff_hot still gave a damping of 0.97 from a complex pair at 39 MHz. The
+divider's pole with the input pair's gate capacitance sits too close to the second pole there.
+A 0.13 pF MIM capacitor across the upper string puts a zero on that pole, and ff_hot now gives
+1.59, with the other corners at 1.89 to 2.14.
