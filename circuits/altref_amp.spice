@@ -24,7 +24,7 @@ xml lsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=88 l=1 nf=22 ad=12.76 as=
 xsl out bias_b lsrc vdda sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=10 ad=23.2 as=27.84 pd=162.9 ps=195.5 $ under 30 mV at 110 uA, ss_cold
 
 * compensation
-xrz n1 nc vss sky130_fd_pr__res_high_po w=1.41 l=6.5 $ 2.6 kohm, over 2/gm2 at every corner; larger values split the far poles into a complex pair
+xrz n1 nc vss sky130_fd_pr__res_high_po w=1.41 l=6.5 $ 1.7 kohm, 1.6/gm2 at ss_cold and more elsewhere; more splits the far poles into a complex pair
 xcc nc out sky130_fd_pr__cap_mim_m3_1 w=32.3 l=32.3 $ 2.0 pF: beta*ft near 3 MHz keeps the dominant pair overdamped, slew 5 V/us
 
 * replica charger

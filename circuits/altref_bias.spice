@@ -4,21 +4,20 @@
 
 * pmos mirror
 * shared current-source unit, 5 uA at tt
-xmp1 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp2 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp1 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the amplifier's unit, so its sources copy 5 uA a unit
+xmp2 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode stack inside 1.62 V at ss_cold
 
 * nmos pair, ratio 4
 * moderate inversion at 5 uA, l=1 to keep dibl low
-xmn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2 pgate ngate source vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units
+xmn2 pgate ngate source vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 16 units, K = 4
 
 * core source resistor
 * one res_high_po device so that its length can be changed in one place
-xrs source vss vss sky130_fd_pr__res_high_po w=1.41 l=50
+xrs source vss vss sky130_fd_pr__res_high_po w=1.41 l=50 $ 11.5 kohm sets the core at 5 uA a branch at tt
 
 * gate line decoupling
-* about 1 pF to vdda so that the current sources follow the supply
-xcd pgate vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcd pgate vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF to vdda, so the current sources follow the supply
 
 * start-up sense
 * long stack with its gates on vss, so that no gate edge couples into the sense node
@@ -45,8 +44,8 @@ xmda da_n ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=
 xmdb db_n ngate source vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsa da done_b da_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsb trip done_b db_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmma da da vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmmb trip da vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmma da da vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ 4 units against 1
+xmmb trip da vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
 xmrt trip start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * done latch

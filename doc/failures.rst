@@ -35,16 +35,16 @@ holds this.
 Complex far pair at tt
 ----------------------
 
-Cc at 1.15 pF was below the 2 pF that the damping budget needs. At 2 pF with Rz at 4 kohm the
+Cc at 1.15 pF was below the 2 pF that the damping budget needs. At 2 pF with Rz at 2.5 kohm the
 dominant pole was real (2.8 MHz) but the next two poles formed a complex pair near 60 MHz with a
 damping of 0.90 at tt. The pair comes from the second pole meeting the pole of Rz with C1 and the
-divider's pole at the tap. Rz was cut to 2.6 kohm, still over twice 1/gm2 at every corner, and
+divider's pole at the tap. Rz was cut to 1.7 kohm, still 1.6/gm2 at ss_cold and more elsewhere, and
 the far poles became real at tt, ss_cold and ss_hot.
 
 Divider pole at ff_hot
 ----------------------
 
-With Rz at 2.6 kohm, ff_hot still gave a damping of 0.97 from a complex pair at 39 MHz. The
+With Rz at 1.7 kohm, ff_hot still gave a damping of 0.97 from a complex pair at 39 MHz. The
 divider's pole with the input pair's gate capacitance sits too close to the second pole there.
 A 0.13 pF MIM capacitor across the upper string puts a zero on that pole, and ff_hot now gives
 1.59, with the other corners at 1.89 to 2.14.
