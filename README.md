@@ -1,0 +1,94 @@
+# altrefbuffer
+
+altrefbuffer is a power-down reference buffer hard macro on SKY130. It takes a 0.6 V reference
+through up to 10 kΩ, applies a non-inverting gain of 2 and holds 1.2 V on a 2 pF sampling
+capacitance. From EN rising it is within 0.1% of its settled output in 2 us, from 1.62 V to 1.98 V
+and -40 °C to 125 °C. The amplifier is a pole-splitting Miller two-stage with a nulling resistor,
+designed slew-then-settle: after release it slews at I_M/Cc, then settles as a linear loop whose
+dominant closed-loop pole pair is held at a damping of 1 or more at every corner.
+
+```
+ VDDD                                       VDDA
+ CLK ──┐                                    VREF ──10k──►(+)
+ EN ───┤ altref_seq   en_start ─►┌───────────┐        altref_amp ──┬──► VOUT (2 pF)
+       │ (sync, count) en_bias ─►│ altref_pd │ park, ┌──►(-)        │
+ READY◄┘               en_amp  ─►│           ├──────►│              │
+                                 └─────┬─────┘ hold  │  altref_div ◄┘
+                                       │ start       └── tap
+                                 ┌─────▼──────┐ pgate
+                                 │ altref_bias├──────────► tail, load, charger
+                                 └────────────┘
+```
+
+| Block | Source | Contents |
+|---|---|---|
+| altref_bias | circuits/altref_bias.spice | beta multiplier (K = 4, res_high_po source resistor), start-up with a landing detector and a done latch, gate line decoupled to VDDA |
+| altref_amp | circuits/altref_amp.spice | pfet_01v8_lvt input pair, NMOS mirror, NMOS second stage with a 110 uA PMOS load, Cc of 2 pF (cap_mim_m3_1) with Rz (res_high_po), series switches in the tail and load, the hold switch and the replica charger of the first-stage output |
+| altref_div | circuits/altref_div.spice | two strings of four 5 kΩ res_high_po units, interleaved with end dummies, and a 0.13 pF feed-forward capacitor across the upper string |
+| altref_pd | circuits/altref_pd.spice | VDDA-level enable buffers, charger timing, gate-line parks and the VOUT discharge |
+| altref_top | circuits/altref_top.sch | xschem top joining the four blocks, netlisted to build/altref_top.spice |
+| altref_seq | rtl/altref_seq.sv | two-flop synchroniser, counter held at 20, registered en_start, en_bias, en_amp and READY, all reset by EN low |
+
+The series switches, the hold switch and the charger sit in altref_amp beside the devices they
+switch, and altref_pd drives them. The plan's altref_pd also held those switches.
+
+## Setting up
+
+```
+make wake     # builds everything, runs the typical wake-up and writes doc/wake_tt.png
+make check    # pytest, the Icarus test, then signoff run on each configuration and signoff/pending
+```
+
+Both need ngspice, xschem, Icarus Verilog, Python 3 and the SKY130 kit under PDK_ROOT, and
+`signoff`, the project's sign-off command. The last line of `signoff run` is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+`.ci/run` is what CI runs.
+
+![wake-up at tt](doc/wake_tt.png)
+
+## Sequence
+
+| Output | High from | Releases |
+|---|---|---|
+| en_start | count 0 | the core's gates, the start-up |
+| en_bias | count 1 | the tail and load switches, the charger of the held first-stage output |
+| en_amp | count 2 | the first-stage output and VOUT |
+| READY | count 20 | nothing (a flag) |
+
+EN low returns every output to 0 without a clock. A counter state above 20 goes to 20 in one clock.
+
+## Results
+
+RESULTS
+
+## Benches
+
+| Bench | Deck | What it runs |
+|---|---|---|
+| wake | benches/wake.sp, post `measure.wake` | whole macro with the sequencer in d_cosim, EN rising 5 ns after a CLK edge |
+| stb | benches/stb.sp, post `measure.stb` | leaf blocks with Tian's probe between the divider tap and the inverting input, then the closed-loop response from the non-inverting input |
+| psrr | benches/psrr.sp | leaf blocks, enables high, AC on VDDA (`--at hold_core=1` holds en_start low) |
+| supply, outerr | benches/enable.sp | EN low, then the enables stepped high, ideal 0.6 V (outerr with 30 mismatch samples) |
+| startup | benches/startup.sp | VDDA ramped with en_start high, each release step, then a re-enable |
+| logic | benches/logic.sh | the Icarus reset and sequence test, tests/rtl/altref_seq_tb.sv |
+
+Every bench feeds VREF through 10 kΩ, CLK and EN through 50 Ω with 1 ns edges, and loads VOUT
+with 2 pF. The transient benches add 10 mV of 10 kHz ripple to VDDA. The AC benches print the
+core current and VOUT of their operating point, and print no AC figure unless VOUT is within 1.5%
+of 1.2 V. The damping is fitted by `measure.poles` to the closed-loop response. It is the damping
+of the pole pair that holds the lowest pole, and a real lowest pole pairs with the next pole by
+magnitude.
+
+## Open items
+
+signoff/pending lists what is not met or not built, and CI prints it. At present the model,
+the bench around the model, the sequencer's flow, the drawn amplifier and divider, the datasheet,
+the crossings run and three of the planted faults are not built. The planted fault with Cc at a
+quarter of its area is not caught by phase_margin, because the margin stays above 60° (63.9° at
+ff_hot, stb bench on the schematic). The same patch fails the damping row.
+
+The loop's β·fT is 1.7 MHz to 3.1 MHz across the corners (stb bench, schematic), below the
+plan's 3 MHz to 7 MHz, because the input pair runs in moderate inversion (gm/I of about 14 at
+tt). Wake-up still meets its rows with room at every corner.
+
+Design failures met so far are in doc/failures.rst, and the review cases in doc/design_review.rst.
