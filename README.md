@@ -59,7 +59,34 @@ EN low returns every output to 0 without a clock. A counter state above 20 goes 
 
 ## Results
 
-RESULTS
+The table is the signoff table (build/signoff/altrefbuffer/spec/table.md) of `.ci/run` on a
+clean clone of commit 873a415, run on 2026-12-25 in 34 s. Every figure is from the schematic
+(transistors with junction areas and estimated wire loads, no layout extracted), at tt, ss_cold,
+ss_hot and ff_hot. Rows marked not measured are on signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| EN rising to the last exit from 0.1% of the settled output, 2 pF load | at most 2 | 1.1974 | us | ss_cold | 0.73341 | 1.1974 | met on the schematic |
+| peak above the settled output during wake-up | at most 0.5 | 6.8643e-05 | % | ff_hot | 1.2284e-07 | 6.8643e-05 | met on the schematic |
+| loop phase margin at feedback factor 0.5 with 2 pF | at least 60 | 87.57 | deg | ff_hot | 87.57 | 89.479 | met on the schematic |
+| analog supply to output at 10 kHz, closed loop | at least 40 | 64.507 | dB | ss_hot | 64.507 | 72.609 | met on the schematic |
+| output against 1.2 V with an ideal 0.6 V reference, no trim | at least -1.5, at most 1.5 | 0.96767 | % | tt, 3sigma of 30 samples | -0.95556 | 0.96767 | met on the schematic |
+| analog supply current, enabled and settled | at most 250 | 123.48 | uA | tt | 123.48 | 123.48 | met on the schematic |
+| analog supply current with EN low | at most 1 | 0.20814 | uA | ff_hot | 0.20814 | 0.20814 | met on the schematic |
+| analog supply to output at 1 MHz, closed loop | at least 20 | 31.643 | dB | ss_hot | 31.643 | 37.68 | met on the schematic (stretch) |
+| EN rising to the last exit from 0.1% of the settled output | at most 1 | 0.92081 | us | tt | 0.92081 | 0.92081 | met on the schematic (stretch) |
+| closed-loop damping ratio at feedback factor 0.5 with 2 pF | at least 1 | 1.5863 |  | ff_hot | 1.5863 | 2.1391 | met on the schematic |
+| settled output after wake-up, whole buffer with its sequencer | at least 1.182, at most 1.218 | 1.1999 | V | tt | 1.1999 | 1.1999 | met on the schematic |
+| settled output after wake-up, whole buffer with its sequencer | at least 1.182, at most 1.218 | 1.1998 | V | ss_cold | 1.1998 | 1.2001 | met on the schematic |
+| least core current after a supply ramp and after a re-enable | at least 1 | 3.38 | uA | ss_cold | 3.38 | 14.734 | met on the schematic |
+| 0.1% settling after amplifier release, model against transistors at the same corner | at most 15 |  | % |  |  |  | not measured |
+| failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| flow_setup_slow | at least 0 |  | ns |  |  |  | not measured |
+| flow_hold_slow | at least 0 |  | ns |  |  |  | not measured |
+| flow_setup_fast | at least 0 |  | ns |  |  |  | not measured |
+| flow_hold_fast | at least 0 |  | ns |  |  |  | not measured |
+| detailed-route violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
 
 ## Benches
 
