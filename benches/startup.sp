@@ -32,7 +32,7 @@ cload vout 0 2p
 .control
 save i(vsense) v(vout)
 tran 2n 20u
-* each sample is one clock after a step, the time the sequencer allows
+* start and bias samples come one clock after their step, the time the sequencer allows
 meas tran i_ramp find i(vsense) at=11.95u
 meas tran i_bias find i(vsense) at=12.095u
 meas tran i_amp find i(vsense) at=14u
