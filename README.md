@@ -120,7 +120,7 @@ tt). Wake-up still meets its rows with room at every corner.
 
 On a re-enable at ss_cold the core current one clock after en_bias dips to 3.4 uA against
 7.0 uA settled (startup bench of the CI run above, schematic), as the tail, load and charger
-sources switch on against the gate line. It recovers by en_amp's settling and stays above the
+sources switch on against the gate line. It is back at 6.6 uA 1.8 us after en_amp and stays above the
 1 uA bias_startup row.
 
 Design failures met so far are in doc/failures.rst, and the review cases in doc/design_review.rst.
