@@ -119,8 +119,9 @@ plan's 3 MHz to 7 MHz, because the input pair runs in moderate inversion (gm/I o
 tt). Wake-up still meets its rows with room at every corner.
 
 On a re-enable at ss_cold the core current one clock after en_bias dips to 3.4 uA against
-7.0 uA settled (startup bench of the CI run above, schematic), as the tail, load and charger
-sources switch on against the gate line. It is back at 6.6 uA 1.8 us after en_amp and stays above the
-1 uA bias_startup row.
+7.0 uA settled (startup bench of the CI run above, schematic). That is the step that closes the
+tail, load and charger switches on the gate line. The current is back at 6.6 uA 1.8 us after
+en_amp, and the dip stays above the 1 uA bias_startup row. Its cause has not been simulated
+apart yet.
 
 Design failures met so far are in doc/failures.rst, and the review cases in doc/design_review.rst.
