@@ -122,9 +122,10 @@ Second reading of the plan
        charge Cc and C1 to M6's gate voltage in the one clock between en_bias and en_amp.
        VOUT then jumps at release instead of slewing from 0 V. The wake bench at tt with the
        charger's join switch tied off showed VOUT at 0.20 V 10 ns after release, against
-       0.10 V with the charger, and a 0.1% settling time at ss_cold of 1.14 us against 1.20 us.
+       0.10 V with the charger. The release lead of the wake bench was 0.14 V at tt and 0.19 V
+       at ss_cold without the charger, and 0.024 V and 0.044 V with it.
      - serious (model agreement)
      - a replica charger of 20 tail units into a 20-unit diode at the mirror's current density
        drives the held node between en_bias and en_amp
-     - wake rows at every corner; slew_v_per_us of the wake bench; the model_agreement row
-       once the model exists
+     - project row release_lead (wake bench, every corner, within ±0.1 V), fault
+       ``charger_off``; the model_agreement row once the model exists

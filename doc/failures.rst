@@ -19,7 +19,10 @@ Held first-stage output started near 0 V
 After a long power-down the held node sits near 0 V, and the 10 uA tail cannot lift it to M6's
 gate voltage in the one clock before en_amp. At release VOUT jumped to 0.20 V in 10 ns at tt
 instead of slewing. A switched replica charger (20 tail units into a 20-unit diode) now drives
-the held node between en_bias and en_amp, and the jump is down to 0.10 V.
+the held node between en_bias and en_amp, and the jump is down to 0.10 V. The wake bench now
+prints the release lead, the part of the step not covered by slewing from release. Without the
+charger it was 0.14 V at tt, 0.19 V at ss_cold, 0.18 V at ss_hot and 0.05 V at ff_hot, and with
+it 0.009 V to 0.047 V. The project row release_lead holds it within 0.1 V at every corner.
 
 Damping read from the wrong pole pair
 -------------------------------------

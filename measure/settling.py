@@ -27,6 +27,7 @@ class Step:
     t_settle: float
     overshoot_pct: float
     fit_rms: float
+    lead: float
 
 
 def linear_tail(tau, e0, slope0, omega_k, zeta):
@@ -141,10 +142,17 @@ def analyse_step(time, values, start, tolerance=1e-3, final=None, final_window=0
             best = result
     p = best.x
     fit_rms = float(np.sqrt(np.mean(best.fun ** 2)))
+    slew_rate = slope_guess * np.exp(p[0])
+    t_cross = cross_guess + p[1] * scale_t - start
+    omega_k = omega_k_guess * np.exp(p[2])
+    zeta = float(np.exp(p[3]))
+
+    # The lead is the part of the step not covered by slewing at slew_rate from the start to
+    # t_cross. A jump at the start adds to it, and the second pole's lag makes it slightly
+    # negative for a step that slews from rest.
+    lead = abs(size) - slew_rate * (t_cross + 2.0 * zeta / omega_k)
 
     return Step(direction=direction, initial=initial, final=final,
-                slew_rate=direction * slope_guess * np.exp(p[0]),
-                t_cross=cross_guess + p[1] * scale_t - start,
-                damping=float(np.exp(p[3])),
-                omega_k=omega_k_guess * np.exp(p[2]),
-                t_settle=t_settle, overshoot_pct=overshoot_pct, fit_rms=fit_rms)
+                slew_rate=direction * slew_rate, t_cross=t_cross, damping=zeta,
+                omega_k=omega_k, t_settle=t_settle, overshoot_pct=overshoot_pct,
+                fit_rms=fit_rms, lead=float(lead))

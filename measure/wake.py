@@ -40,6 +40,7 @@ def figures(table, path, logic_high):
         "overshoot_pct": step.overshoot_pct,
         "vout_v": step.final,
         "slew_v_per_us": step.slew_rate * 1e-6,
+        "release_lead_v": step.lead,
         "t_cross_us": step.t_cross * 1e6,
         "t_settle_us": step.t_settle * 1e6,
         "damping_tail": step.damping,

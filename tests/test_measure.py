@@ -55,6 +55,26 @@ def test_falling_step_is_measured_as_falling():
     assert abs(fall.final) < 1e-4
 
 
+# eq. (10): slewing from rest lags its line by rho*tau_2
+LAG = RHO / (4 * 1.25 ** 2 * OMEGA_3)
+
+
+@pytest.mark.parametrize("name", ["step_rise.dat", "step_fall.dat"])
+def test_step_that_slews_from_release_leads_by_minus_the_lag(name):
+    step = analyse_step(*load(name), START)
+    assert close(step.lead, -LAG, 0.05)
+
+
+@pytest.mark.parametrize("jump", [0.1, 0.3])
+def test_jump_at_release_is_read_as_lead(jump):
+    time, out, _, _ = make_cases.two_pole_step(1.25)
+    advance = jump / RHO
+    jumped = np.where(time - START > 1e-9, np.interp(time + advance, time, out), 0.0)
+    step = analyse_step(time, jumped, START)
+    assert close(step.lead, jump - LAG, 0.05)
+    assert close(step.slew_rate, RHO, 0.02)
+
+
 def test_underdamped_step_reads_below_one():
     time, out = load("step_underdamped.dat")
     step = analyse_step(time, out, START)

@@ -102,7 +102,9 @@ ss_hot and ff_hot. Rows marked not measured are on signoff/pending.
 Every bench feeds VREF through 10 kΩ, CLK and EN through 50 Ω with 1 ns edges, and loads VOUT
 with 2 pF. The transient benches add 10 mV of 10 kHz ripple to VDDA. The AC benches print the
 core current and VOUT of their operating point, and print no AC figure unless VOUT is within 1.5%
-of 1.2 V. The damping is fitted by `measure.poles` to the closed-loop response. It is the damping
+of 1.2 V. The wake bench's release_lead_v is the part of the step that VOUT makes beyond slewing
+at the measured rate from release. The project's own row release_lead holds it within 0.1 V,
+because the model assumes a slew from the held level. The damping is fitted by `measure.poles` to the closed-loop response. It is the damping
 of the pole pair that holds the lowest pole, and a real lowest pole pairs with the next pole by
 magnitude.
 
@@ -110,7 +112,8 @@ magnitude.
 
 signoff/pending lists what is not met or not built, and CI prints it. At present the model,
 the bench around the model, the sequencer's flow, the drawn amplifier and divider, the datasheet,
-the crossings run and three of the planted faults are not built. The planted fault with Cc at a
+the crossings run and the planted faults in the core resistor and in the layout are not built.
+The planted fault with Cc at a
 quarter of its area is not caught by phase_margin, because the margin stays above 60° (63.9° at
 ff_hot, stb bench on the schematic). The same patch fails the damping row.
 
