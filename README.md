@@ -113,9 +113,9 @@ magnitude.
 signoff/pending lists what is not met or not built, and CI prints it. At present the model,
 the bench around the model, the sequencer's flow, the drawn amplifier and divider, the datasheet,
 the crossings run and the planted faults in the core resistor and in the layout are not built.
-The planted fault with Cc at a
-quarter of its area is not caught by phase_margin, because the margin stays above 60° (63.9° at
-ff_hot, stb bench on the schematic). The same patch fails the damping row.
+The planted fault with Cc at a quarter of its area is not caught by phase_margin, because the
+margin stays above 60° (63.9° at ff_hot, stb bench on the schematic). The same patch fails the
+damping row.
 
 The loop's β·fT is 1.7 MHz to 3.1 MHz across the corners (stb bench, schematic), below the
 plan's 3 MHz to 7 MHz, because the input pair runs in moderate inversion (gm/I of about 14 at
