@@ -60,7 +60,7 @@ EN low returns every output to 0 without a clock. A counter state above 20 goes 
 ## Results
 
 The table is the signoff table (build/signoff/altrefbuffer/spec/table.md) of `.ci/run` on a
-clean clone of commit 873a415, run on 2026-12-25 in 34 s. Every figure is from the schematic
+clean clone of commit 161f4dc, run on 2026-12-25 in 40 s. Every figure is from the schematic
 (transistors with junction areas and estimated wire loads, no layout extracted), at tt, ss_cold,
 ss_hot and ff_hot. Rows marked not measured are on signoff/pending.
 
@@ -87,6 +87,7 @@ ss_hot and ff_hot. Rows marked not measured are on signoff/pending.
 | flow_setup_fast | at least 0 |  | ns |  |  |  | not measured |
 | flow_hold_fast | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| output step at amplifier release beyond slewing from the held level, which the model assumes | at least -0.1, at most 0.1 | 0.046722 | V | ss_hot | 0.0087707 | 0.046722 | met on the schematic |
 
 ## Benches
 
