@@ -25,7 +25,7 @@ xsl out bias_b lsrc vdda sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=10 ad=23.2 as=2
 
 * compensation
 xrz n1 nc vss sky130_fd_pr__res_high_po w=1.41 l=6.5 $ 1.7 kohm, 1.6/gm2 at ss_cold and more elsewhere; more splits the far poles into a complex pair
-xcc nc out sky130_fd_pr__cap_mim_m3_1 w=32.3 l=32.3 $ 2.0 pF: beta*ft near 3 MHz keeps the dominant pair overdamped, slew 5 V/us
+xcc nc out sky130_fd_pr__cap_mim_m3_1 w=32.3 l=32.3 $ 2.1 pF: beta*ft near 3 MHz keeps the dominant pair overdamped, slew 5 V/us
 
 * replica charger
 xmr rsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 20 units, 100 uA

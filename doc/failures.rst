@@ -24,30 +24,38 @@ prints the release lead, the part of the step not covered by slewing from releas
 charger it was 0.14 V at tt, 0.19 V at ss_cold, 0.18 V at ss_hot and 0.05 V at ff_hot, and with
 it 0.009 V to 0.047 V. The project row release_lead holds it within 0.1 V at every corner.
 
-Damping read from the wrong pole pair
--------------------------------------
+Damping measurement paired across a complex pair
+------------------------------------------------
 
-With Cc at 1.15 pF the stb bench at tt reported a damping of 0.99. The fitted closed-loop poles
-were a real pole at 5.8 MHz and a near-coincident pair at 35 MHz, and the measurement had picked
-whichever pair had the smallest magnitude product. A real lowest pole could also be paired with a
-far real pole across a complex pair. The measurement now takes the pair that holds the lowest
-pole, and a real lowest pole pairs with the next pole by magnitude, so a complex pair nearer than
-the second real pole is the one judged. ``test_a_real_pole_is_not_paired_across_a_complex_pair``
-holds this.
+The first pole-pair rule took, of the two lowest real poles and every complex pair, the one with
+the smallest magnitude product. A real lowest pole could so be paired with a far real pole across
+a nearer complex pair, and read as overdamped. The rule now takes the pair that holds the lowest
+pole, and a real lowest pole pairs with the next pole by magnitude, so a nearer complex pair is
+the one judged. ``test_a_real_pole_is_not_paired_across_a_complex_pair`` holds this. With Cc at
+1.15 pF the stb bench at tt read 0.99 from a complex pair at 35 MHz above a real pole at 5.8 MHz.
+The new rule judges the same pair, so that reading stood and the circuit was changed.
 
 Complex far pair at tt
 ----------------------
 
 Cc at 1.15 pF was below the 2 pF that the damping budget needs. At 2 pF with Rz at 2.5 kohm the
 dominant pole was real (2.8 MHz) but the next two poles formed a complex pair near 60 MHz with a
-damping of 0.90 at tt. The pair comes from the second pole meeting the pole of Rz with C1 and the
-divider's pole at the tap. Rz was cut to 1.7 kohm, still 1.6/gm2 at ss_cold and more elsewhere, and
-the far poles became real at tt, ss_cold and ss_hot.
+damping of 0.90 at tt. Cutting Rz moved the pair apart, so the pole of Rz with C1 takes part in
+it. Rz was cut to 1.7 kohm, still 1.6/gm2 at ss_cold and more elsewhere, and the fit taken by the
+measurement gave real far poles at tt, ss_cold and ss_hot.
 
 Divider pole at ff_hot
 ----------------------
 
 With Rz at 1.7 kohm, ff_hot still gave a damping of 0.97 from a complex pair at 39 MHz. The
 divider's pole with the input pair's gate capacitance sits too close to the second pole there.
-A 0.13 pF MIM capacitor across the upper string puts a zero on that pole, and ff_hot now gives
-1.59, with the other corners at 1.89 to 2.14.
+A 0.13 pF MIM capacitor across the upper string adds a zero that partly cancels that pole
+(the pair's gate capacitance at the tap is 0.37 pF at tt and 0.43 pF at ff_hot, read from the
+stb operating point in one run with the device capacitances printed). ff_hot now gives 1.59,
+with the other corners at 1.89 to 2.14.
+
+The two far poles still lie close together (near 35 MHz at tt). Fits of the same stb responses
+at higher order, which the measurement does not take, split them into a pair with a damping near
+0.96 before the feed-forward capacitor was added. The damping row therefore rests on the
+measurement's choice of fit order. The wake bench's damping_tail, fitted to the transient,
+reads 0.93 to 0.96 at the four corners in the CI run of 161f4dc.

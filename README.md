@@ -115,12 +115,18 @@ signoff/pending lists what is not met or not built, and CI prints it. At present
 the bench around the model, the sequencer's flow, the drawn amplifier and divider, the datasheet,
 the crossings run and the planted faults in the core resistor and in the layout are not built.
 The planted fault with Cc at a quarter of its area is not caught by phase_margin, because the
-margin stays above 60° (63.9° at ff_hot, stb bench on the schematic). The same patch fails the
-damping row.
+margin stays above 60° (63.9° at ff_hot in the faults check of the CI run above). The same patch
+fails the damping row.
 
-The loop's β·fT is 1.7 MHz to 3.1 MHz across the corners (stb bench, schematic), below the
-plan's 3 MHz to 7 MHz, because the input pair runs in moderate inversion (gm/I of about 14 at
-tt). Wake-up still meets its rows with room at every corner.
+The loop's unity-gain frequency (ugf_mhz of the stb bench in the CI run above, close to β·fT)
+is 1.7 MHz to 3.1 MHz across the corners, below the plan's 3 MHz to 7 MHz. The input pair runs
+in moderate inversion, with gm/I of about 14 at tt, read from the stb operating point in one run
+with the device parameters printed. Wake-up still meets its rows with room at every corner.
+
+The damping row is met with room (1.59 at ff_hot), but the two far closed-loop poles lie close
+together, and higher-order fits of the same response can read them as a pair near critical
+damping. The transient fit of the wake bench (damping_tail) reads 0.93 to 0.96 in the CI run
+above. doc/failures.rst has the details.
 
 On a re-enable at ss_cold the core current one clock after en_bias dips to 3.4 uA against
 7.0 uA settled (startup bench of the CI run above, schematic). That is the step that closes the
