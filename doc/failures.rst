@@ -58,4 +58,4 @@ The two far poles still lie close together (near 35 MHz at tt). Fits of the same
 at higher order, which the measurement does not take, split them into a pair with a damping near
 0.96 before the feed-forward capacitor was added. The damping row therefore rests on the
 measurement's choice of fit order. The wake bench's damping_tail, fitted to the transient,
-reads 0.93 to 0.96 at the four corners in the CI run of 161f4dc.
+reads 0.93 to 0.96 at the four corners in the CI run of fe4f1a5.

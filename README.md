@@ -60,7 +60,7 @@ EN low returns every output to 0 without a clock. A counter state above 20 goes 
 ## Results
 
 The table is the signoff table (build/signoff/altrefbuffer/spec/table.md) of `.ci/run` on a
-clean clone of commit 161f4dc, run on 2026-12-25 in 40 s. Every figure is from the schematic
+clean clone of commit fe4f1a5, run on 2026-12-25 in 43 s. Every figure is from the schematic
 (transistors with junction areas and estimated wire loads, no layout extracted), at tt, ss_cold,
 ss_hot and ff_hot. Rows marked not measured are on signoff/pending.
 
