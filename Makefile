@@ -7,11 +7,11 @@ export PIP_CACHE_DIR := $(abspath build/pip-cache)
 # post scripts run as python3 from signoff, so the environment comes first on PATH
 export PATH := $(abspath $(VENV)/bin):$(PATH)
 
-.PHONY: all build netlist rtl rtl-test wake psrr-core-off check test signoff clean
+.PHONY: all build netlist rtl rtl-test layout wake psrr-core-off check test signoff clean
 
 all: build
 
-build: $(PYTHON) netlist rtl
+build: $(PYTHON) netlist rtl layout
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -27,6 +27,19 @@ build/altref_top.spice: circuits/altref_top.sch $(wildcard circuits/*.sym) circu
 	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile circuits/xschemrc \
 	  --tcl 'set undo_type memory' -o build $<
 	grep -q '^\.subckt altref_top ' $@
+
+# drawn blocks, written by batch Magic from their scripts
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/altref_*.tcl))
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 </dev/null
+	test -s $@
 
 # sequencer for d_cosim
 
