@@ -1,5 +1,11 @@
 altrefbuffer loop stability, Tian probe between the divider tap and the inverting input
 
+* leaf blocks for a configuration that lists only one of them; a listed cell replaces its copy
+.include $ROOT/circuits/altref_pd.spice
+.include $ROOT/circuits/altref_bias.spice
+.include $ROOT/circuits/altref_amp.spice
+.include $ROOT/circuits/altref_div.spice
+
 vdda vdda 0 dc {vdd}
 vsense vdda vdda_core dc 0
 
