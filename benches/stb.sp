@@ -29,12 +29,18 @@ vprobe tap inn dc 0 ac 0
 iprobe 0 tap dc 0 ac 0
 
 .control
-save v(vout) v(vref) v(tap) v(inn) i(vprobe) i(vsense)
+save v(vout) v(vref) v(tap) v(inn) v(vdda) v(xamp.tsrc) i(vprobe) i(vsense) @m.xamp.xm1a.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xamp.xm1a.msky130_fd_pr__pfet_01v8_lvt[id]
 op
 let core_ua = i(vsense)*1e6
 let vout_v = v(vout)
 echo "op_core_ua = $&core_ua"
 echo "op_vout_v = $&vout_v"
+
+* pair inversion and tail headroom
+let pair_gm_over_id = @m.xamp.xm1a.msky130_fd_pr__pfet_01v8_lvt[gm]/@m.xamp.xm1a.msky130_fd_pr__pfet_01v8_lvt[id]
+let tail_vsd_v = v(vdda) - v(xamp.tsrc)
+echo "pair_gm_over_id = $&pair_gm_over_id"
+echo "tail_vsd_v = $&tail_vsd_v"
 
 * A dead buffer still gives a loop on the divider, so nothing is measured unless it works.
 if abs(vout_v - 1.2) < 0.018

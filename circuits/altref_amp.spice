@@ -6,16 +6,28 @@ xmt tsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.3
 xst tail bias_b tsrc vdda sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ under 10 mV at 10 uA, ss_cold
 
 * input pair
-* the n-well is on vdda, so the pair stays saturated at fast pmos and 125 C
-* it costs 30 mV of tail headroom at ss_cold
-xm1a n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 150 um2 a side for offset, l for gain
-xm1b n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ second half of m1
-xm2a nd inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 150 um2 a side for offset, l for gain
-xm2b nd inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ second half of m2
+* weak inversion at 5 uA a side: gm/Id near 22 /V at tt, and l = 0.5 keeps the gate capacitance
+* at the tap below the old moderate-inversion pair's. The n-well is on vdda, so the pair stays
+* saturated at fast pmos and 125 C, at a cost of 30 mV of tail headroom at ss_cold.
+* four units a side for a two-dimensional common centroid
+xm1a n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ 200 um2 a side for offset, gm/Id 22 at 5 uA
+xm1b n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ unit of m1
+xm1c n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ unit of m1
+xm1d n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ unit of m1
+xm2a nd inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ 200 um2 a side for offset, gm/Id 22 at 5 uA
+xm2b nd inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ unit of m2
+xm2c nd inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ unit of m2
+xm2d nd inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ unit of m2
 
 * mirror load and hold switch
-xm3 nd nd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit, 12 um2 for offset, l for gain
-xm4 n1 nd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit
+xm3a nd nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four units a side, 12 um2 a side for offset, l for gain
+xm3b nd nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of m3
+xm3c nd nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of m3
+xm3d nd nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of m3
+xm4a n1 nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of m4, matched to m3
+xm4b n1 nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of m4
+xm4c n1 nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of m4
+xm4d n1 nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of m4
 xsh n1 amp_b nd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 20 mV at 5 uA, ss_cold
 
 * second stage
@@ -25,7 +37,11 @@ xsl out bias_b lsrc vdda sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=10 ad=23.2 as=2
 
 * compensation
 xrz n1 nc vss sky130_fd_pr__res_high_po w=1.41 l=6.5 $ 1.7 kohm, 1.6/gm2 at ss_cold and more elsewhere; more splits the far poles into a complex pair
-xcc nc out sky130_fd_pr__cap_mim_m3_1 w=32.3 l=32.3 $ 2.1 pF: beta*ft near 3 MHz keeps the dominant pair overdamped, slew 5 V/us
+* the generator draws at most 30 um a side, so Cc is four equal units
+xcc1 nc out sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.53 pF unit: beta*ft near 3 MHz keeps the dominant pair overdamped, slew 5 V/us
+xcc2 nc out sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit of Cc
+xcc3 nc out sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit of Cc
+xcc4 nc out sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit of Cc
 
 * replica charger
 xmr rsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 20 units, 100 uA
