@@ -31,7 +31,7 @@ xm4d n1 nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3
 xsh n1 amp_b nd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 20 mV at 5 uA, ss_cold
 
 * second stage
-xm6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=96 l=2 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ 16 mirror units at 80 uA, no systematic offset
+xm6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=96 l=2 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ 16 times a mirror side at 80 uA, no systematic offset
 xml lsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=88 l=1 nf=22 ad=12.76 as=13.92 pd=94.38 ps=103 $ 22 units, 110 uA
 xsl out bias_b lsrc vdda sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=10 ad=23.2 as=27.84 pd=162.9 ps=195.5 $ under 30 mV at 110 uA, ss_cold
 
