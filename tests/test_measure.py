@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import stb, wake
+from measure import stb, stb_poles, wake
 from measure.poles import dominant_pair, fit_dominant_pair
 from measure.settling import analyse_step, settle_time
 from measure.waveform import MeasurementError, read_table
@@ -217,3 +217,19 @@ def test_command_line_figures_and_failure(capsys):
     assert close(float(printed["release_us"]), 0.39, 0.01)
     assert wake.main([str(CASES / "step_no_release.dat")]) == 1
     assert stb.main([str(CASES / "garbled.dat")]) == 1
+
+
+# pole record at every fit order
+
+def test_pole_record_finds_two_real_poles_and_refuses_garble():
+    frequency = np.logspace(3, 8.3, 240)
+    s = 2j * math.pi * frequency
+    low, high = 2 * math.pi * 4e6, 2 * math.pi * 30e6
+    response = 2 / ((1 + s / low) * (1 + s / high))
+    rows = stb_poles.fits(frequency, response, orders=((2, 0), (3, 1)))
+    for row in rows:
+        poles = np.sort(-row["poles"].real) / (2 * math.pi)
+        assert close(poles[0], 4e6, 0.01) and close(poles[1], 30e6, 0.01)
+        assert close(row["pair"][1], (low + high) / (2 * math.sqrt(low * high)), 0.01)
+    assert stb_poles.main([f"tt={CASES / 'garbled.dat'}"]) == 1
+    assert stb_poles.main([str(CASES / "ac_three_pole.dat")]) == 1
