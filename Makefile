@@ -9,7 +9,7 @@ export PIP_CACHE_DIR := $(abspath build/pip-cache)
 # post scripts run as python3 from signoff, so the environment comes first on PATH
 export PATH := $(abspath $(VENV)/bin):$(PATH)
 
-.PHONY: all build netlist rtl rtl-test layout wake psrr-core-off stb-poles check test signoff clean
+.PHONY: all build netlist rtl rtl-test layout wake psrr-core-off stb-poles layout-png check test signoff clean
 
 all: build
 
@@ -42,6 +42,12 @@ build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 </dev/null
 	test -s $@
+
+# pictures of the drawn blocks for the documents
+layout-png: layout
+	for block in $(DRAWN); do \
+	  klayout -zz -r layout/render.py -rd gds=build/gds/$$block.gds -rd png=doc/$${block}_layout.png || exit 1; \
+	done
 
 # sequencer for d_cosim
 
