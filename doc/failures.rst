@@ -59,3 +59,12 @@ at higher order, which the measurement does not take, split them into a pair wit
 0.96 before the feed-forward capacitor was added. The damping row therefore rests on the
 measurement's choice of fit order. The wake bench's damping_tail, fitted to the transient,
 reads 0.93 to 0.96 at the four corners in the CI run of fe4f1a5.
+
+Divider resistor extracted as a generic poly resistor
+-----------------------------------------------------
+
+A first one-unit test of the divider's layout ran Magic's ``drc check`` in the same session
+before ``gds write``. LVS then reported a res_generic_po in the layout that the schematic does not
+have. After the DRC check, ``gds write`` dropped the resistor marker layer (86/20), so the unit
+was read back as plain poly. The layout scripts now write the GDS without a DRC check of their own
+and leave DRC to sign-off.
