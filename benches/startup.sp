@@ -33,12 +33,15 @@ cload vout 0 2p
 save i(vsense) v(vout)
 tran 2n 20u
 * start and bias samples come one clock after their step, the time the sequencer allows
-meas tran i_ramp find i(vsense) at=11.95u
-meas tran i_bias find i(vsense) at=12.095u
-meas tran i_amp find i(vsense) at=14u
-meas tran i_restart find i(vsense) at=18.095u
-meas tran i_rebias find i(vsense) at=18.195u
-meas tran i_reamp find i(vsense) at=20u
+* each sample is the mean over the 20 ns before it. vsense also carries the current of the gate
+* line's decoupling capacitor, which the trapezoidal rule lets swing by several uA from one time
+* step to the next after every enable edge, so a reading at one point can land on a false dip.
+meas tran i_ramp avg i(vsense) from=11.93u to=11.95u
+meas tran i_bias avg i(vsense) from=12.075u to=12.095u
+meas tran i_amp avg i(vsense) from=13.98u to=14u
+meas tran i_restart avg i(vsense) from=18.075u to=18.095u
+meas tran i_rebias avg i(vsense) from=18.175u to=18.195u
+meas tran i_reamp avg i(vsense) from=19.98u to=20u
 let samples = vector(6)
 let samples[0] = i_ramp
 let samples[1] = i_bias
