@@ -7,7 +7,7 @@ export PIP_CACHE_DIR := $(abspath build/pip-cache)
 # post scripts run as python3 from signoff, so the environment comes first on PATH
 export PATH := $(abspath $(VENV)/bin):$(PATH)
 
-.PHONY: all build netlist rtl rtl-test layout wake psrr-core-off check test signoff clean
+.PHONY: all build netlist rtl rtl-test layout wake psrr-core-off crossings check test signoff clean
 
 all: build
 
@@ -69,6 +69,10 @@ psrr-core-off: build
 	  > doc/psrr_core_held_off.log
 	grep -q '^psrr tt hold_core=1.0: op_iq_ua=' doc/psrr_core_held_off.log
 	! grep -q 'psrr_10k_db=\|psrr_1meg_db=' doc/psrr_core_held_off.log
+
+# crossings of the corners outside CI, recorded with their misses in doc/crossings.log
+crossings: build
+	python3 corners/crossings.py
 
 # tests and sign-off
 
