@@ -9,7 +9,7 @@ export PIP_CACHE_DIR := $(abspath build/pip-cache)
 # post scripts run as python3 from signoff, so the environment comes first on PATH
 export PATH := $(abspath $(VENV)/bin):$(PATH)
 
-.PHONY: all build netlist rtl rtl-test layout wake psrr-core-off stb-poles layout-png check test signoff clean
+.PHONY: all build netlist rtl rtl-test layout wake psrr-core-off stb-poles crossings layout-png check test signoff clean
 
 all: build
 
@@ -88,6 +88,10 @@ stb-poles: build
 	  grep '^Not a sign-off' build/stb-poles.log; \
 	  $(PYTHON) -m measure.stb_poles $(foreach corner,$(LOCKED_CORNERS),$(corner)=build/stb-poles/spec/stb/$(corner)/stb.dat); \
 	} > doc/stb_poles.log
+
+# crossings of the corners outside CI, recorded with their misses in doc/crossings.log
+crossings: build
+	python3 corners/crossings.py
 
 # tests and sign-off
 
