@@ -48,11 +48,4 @@ xmr rsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=20 ad=11.6 as=1
 xsc rd chg_b rsrc vdda sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ regular vt for leakage
 xmd rd rd vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4 $ 20 mirror units
 xsr nd chg rd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm at 100 uA
-
-* wires
-cw_out out vss 10f
-cw_n1 n1 vss 3f
-cw_nd nd vss 3f
-cw_tail tail vss 3f
-cw_pgate pgate vss 5f
 .ends

@@ -30,17 +30,31 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+proc via3 {x y} {
+    foreach layer {m3 m4} {rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]}
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make
 }
 
+proc name {net layer x y} {
+    box values [num $x]um [num $y]um [num $x]um [num $y]um
+    label $net c $layer
+}
+
+proc place {device name x y args} {
+    box values [num $x]um [num $y]um [num $x]um [num $y]um
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+}
+
 # transistors: the kit's generator with its guard ring, lower left corner of the ring at x0 y0
 proc fet {device name x0 y0 w l nf} {
     global geometry
-    box values [num $x0]um [num $y0]um [num $x0]um [num $y0]um
-    magic::gencell sky130::sky130_fd_pr__$device $name w $w l $l nf $nf guard 1
+    place $device $name $x0 $y0 w $w l $l nf $nf guard 1
     set bottom [expr {[string match p* $device] ? 0.83 : 0.785}]
     set pitch [expr {$l + 0.29}]
     set geometry($name) [dict create x0 $x0 y0 $y0 pitch $pitch nf $nf \
@@ -64,13 +78,15 @@ proc contact {name side y} {
 }
 
 # gate bar along the bottom or top pads, with a via on each finger
-proc gate {name side} {
+proc gate {name side {vias 1}} {
     set y [expr {[geo $name y0] + ($side eq "bottom" ? 0.465 : [geo $name height] - 0.465)}]
     set half [expr {[geo $name pitch] / 2.0}]
     set x1 [expr {[strip $name 0] + $half - [geo $name pad] / 2.0}]
     set x2 [expr {[strip $name [geo $name nf]] - $half + [geo $name pad] / 2.0}]
     hwire m1 $x1 $x2 $y 0.32
+    if {!$vias} {return $y}
     for {set k 0} {$k < [geo $name nf]} {incr k} {via1 [expr {[strip $name $k] + $half}] $y}
+    hwire m2 [expr {[strip $name 0] + $half - 0.16}] [expr {[strip $name [geo $name nf]] - $half + 0.16}] $y 0.32
     return $y
 }
 
@@ -196,13 +212,240 @@ vwire m3 $ndX [expr {$mirrorY + 0.2}] [expr {$pairY + 26.66 + [dict get $pairTra
 vwire m3 $n1X [expr {$mirrorY + 1.9}] [expr {$pairY + 26.66 + [dict get $pairTrack n1] + 0.3}] 0.6
 vwire m3 $vssX [expr {$mirrorY + 1.2}] [expr {$mirrorY + 4.9}] 0.6
 
-pin vdda m1 [expr {$pairX - 0.145}] 30 [expr {$pairX + 0.145}] 32
-pin vss m3 [expr {$vssX - 0.3}] 3.5 [expr {$vssX + 0.3}] 4.5
-pin inp m3 [expr {$inpX - 0.3}] 30 [expr {$inpX + 0.3}] 32
-pin inn m2 10 [expr {$pairY + 26.36}] 12 [expr {$pairY + 26.96}]
-pin n1 m3 [expr {$n1X - 0.3}] 40 [expr {$n1X + 0.3}] 42
-pin tail m3 [expr {$tailX - 0.3}] 30 [expr {$tailX + 0.3}] 32
-pin nd m3 [expr {$ndX - 0.3}] 40 [expr {$ndX + 0.3}] 42
+
+# hold switch beside the mirror, between nd and n1
+fet nfet_01v8 xsh 24.0 $mirrorY 4 0.15 1
+set mirrorN1 [expr {$mirrorY + [dict get $mirrorTrack n1]}]
+set mirrorNd [expr {$mirrorY + [dict get $mirrorTrack nd]}]
+set mirrorVss [expr {$mirrorY + [dict get $mirrorTrack vss]}]
+contact xsh drain $mirrorN1
+hwire m2 [expr {$mirrorRight - 0.8}] [expr {[strip xsh 1] + 0.16}] $mirrorNd 0.32
+contact xsh source $mirrorNd
+hwire m2 $mirrorRight [expr {[tie xsh right] + 0.16}] $mirrorVss 0.32
+via1 [tie xsh right] $mirrorVss
+set ampX 28.0
+set holdGate [gate xsh bottom]
+gate xsh top 0
+hwire m2 [strip xsh 0] [expr {$ampX + 0.3}] $holdGate 0.32
+via2 $ampX $holdGate
+
+# charger: mirror diode and its switch to nd
+set chgX -7.5
+set chgbX 30.0
+set rdX 29.0
+set bottomEdge -26.0
+fet nfet_01v8 xsr -6.5 -10 4 0.15 1
+fet nfet_01v8 xmd -4 -10 6 2 20
+set rdY -8.6
+set ndLow -6.5
+set vssLow -5.0
+contact xmd drain $rdY
+contact xmd source $vssLow
+set diodeGate [gate xmd bottom]
+rect m2 -3.9 [expr {$diodeGate - 0.16}] -3.5 [expr {$rdY + 0.16}]
+hwire m2 -3.9 [strip xmd 1] $diodeGate 0.32
+hwire m2 [expr {[strip xsr 1] - 0.16}] [expr {[strip xmd 20] + 0.16}] $rdY 0.32
+contact xsr source $rdY
+via2 $rdX $rdY
+contact xsr drain $ndLow
+hwire m2 [expr {[strip xsr 0] - 0.16}] [expr {$ndX + 0.3}] $ndLow 0.32
+via2 $ndX $ndLow
+vwire m3 $ndX [expr {$ndLow - 0.2}] [expr {$mirrorY + 0.4}] 0.6
+set chargeGate [gate xsr bottom]
+gate xsr top 0
+hwire m2 [expr {$chgX - 0.3}] [strip xsr 1] $chargeGate 0.32
+via2 $chgX $chargeGate
+vwire m3 $chgX $bottomEdge [expr {$chargeGate + 0.2}] 0.6
+hwire m2 [expr {[tie xsr right] - 0.16}] 44.6 $vssLow 0.32
+via1 [tie xsr right] $vssLow
+via1 [tie xmd left] $vssLow
+via1 [tie xmd right] $vssLow
+via2 $vssX $vssLow
+vwire m3 $vssX $bottomEdge [expr {$mirrorY + 4.9}] 0.6
+
+# charger: replica load and its switch
+set vddaLeftX -10.5
+set pgateLeftX -9.0
+fet pfet_01v8_lvt xmr -4 -18 4 1 20
+fet pfet_01v8 xsc 24.8 -25 12 0.25 2
+set rsrcY -16.3
+set vddaLow -14.0
+contact xmr drain $rsrcY
+contact xmr source $vddaLow
+contact xsc source $rsrcY
+hwire m2 [strip xmr 0] [expr {[strip xsc 1] + 0.16}] $rsrcY 0.32
+hwire m2 [expr {$vddaLeftX - 0.3}] [expr {[tie xsc left] + 0.16}] $vddaLow 0.32
+via1 [tie xmr left] $vddaLow
+via1 [tie xmr right] $vddaLow
+via1 [tie xsc left] $vddaLow
+via2 $vddaLeftX $vddaLow
+set replicaGate [gate xmr top]
+hwire m2 [expr {$pgateLeftX - 0.3}] [strip xmr 1] $replicaGate 0.32
+via2 $pgateLeftX $replicaGate
+set rdLow -22.0
+contact xsc drain $rdLow
+hwire m2 [strip xsc 0] [expr {$rdX + 0.3}] $rdLow 0.32
+via2 $rdX $rdLow
+vwire m3 $rdX [expr {$rdLow - 0.3}] [expr {$rdY + 0.3}] 0.6
+foreach side {bottom top} {
+    set y [gate xsc $side]
+    hwire m2 [strip xsc 0] [expr {$chgbX + 0.3}] $y 0.32
+    via2 $chgbX $y
+}
+vwire m3 $chgbX $bottomEdge [expr {[geo xsc y0] + [geo xsc height] - 0.265}] 0.6
+vwire m3 $ampX $bottomEdge [expr {$holdGate + 0.2}] 0.6
+
+# second stage
+set outX 71.5
+fet nfet_01v8 xm6 30.0 0 6 2 16
+set outLow 2.0
+set vssHigh 5.6
+contact xm6 drain $outLow
+contact xm6 source $vssHigh
+hwire m2 [strip xm6 0] [expr {$outX + 0.3}] $outLow 0.4
+via2 $outX $outLow
+hwire m2 [expr {[tie xm6 left] - 0.16}] [expr {[tie xm6 right] + 0.16}] $vssHigh 0.32
+via1 [tie xm6 left] $vssHigh
+via1 [tie xm6 right] $vssHigh
+via2 44.3 $vssHigh
+via2 44.3 $vssLow
+vwire m3 44.3 [expr {$vssLow - 0.2}] [expr {$vssHigh + 0.2}] 0.6
+set stageGate [gate xm6 top]
+rect m2 [expr {$n1X - 0.3}] [expr {$stageGate - 0.16}] [strip xm6 1] [expr {$mirrorY + 3.07 + [dict get $mirrorTrack n1] + 0.16}]
+
+# nulling resistor from n1 to nc
+place res_high_po_1p41 xrz 30.0 17.32 l 6.5 guard 0
+set rzX 30.705
+set n1Low [expr {$pairY + [dict get $pairTrack n1]}]
+hwire m2 [expr {$pairRight + 2.4}] [expr {$rzX + 0.16}] $n1Low 0.6
+via1 $rzX $n1Low
+set ncY 26.9
+via1 $rzX $ncY
+via2 $rzX $ncY
+via3 $rzX $ncY
+hwire m4 $rzX 34.0 $ncY 0.6
+
+# Cc: four units in a 2 x 2 array; top plates (m4) nc, bottom plates (m3) out
+set ccX 33.0
+set ccY 12.0
+foreach {unit column row} {xcc1 0 0 xcc2 1 0 xcc3 0 1 xcc4 1 1} {
+    place cap_mim_m3_1 $unit [expr {$ccX + $column * 18.86}] [expr {$ccY + $row * 17.4}] w 16 l 16
+}
+rect m3 $ccX $ccY [expr {$outX + 0.3}] [expr {$ccY + 33.8}]
+foreach column {0 1} {
+    set x1 [expr {$ccX + $column * 18.86 + 0.4}]
+    set x2 [expr {$x1 + 15.6}]
+    rect m4 $x1 [expr {$ccY + 16.0}] $x2 [expr {$ccY + 17.8}]
+    rect m4 $x1 [expr {$ccY + 33.4}] $x2 [expr {$ccY + 35.0}]
+}
+rect m4 [expr {$ccX + 0.4}] [expr {$ccY + 34.2}] [expr {$ccX + 18.86 + 16.0}] [expr {$ccY + 35.0}]
+
+# load and its switch
+set biasRightX 72.5
+set vddaMidX 31.0
+set pgateMidX 32.0
+fet pfet_01v8_lvt xml 33.0 49.0 4 1 22
+fet pfet_01v8 xsl 64.4 48.0 16 0.25 10
+set lsrcY 50.8
+set vddaHigh 52.9
+set outHigh 60.0
+contact xml drain $lsrcY
+contact xml source $vddaHigh
+contact xsl source $lsrcY
+contact xsl drain $outHigh
+hwire m2 [strip xml 0] [expr {[strip xsl 9] + 0.16}] $lsrcY 0.32
+hwire m2 [expr {$vddaMidX - 0.3}] [expr {[tie xsl left] + 0.16}] $vddaHigh 0.32
+via1 [tie xml left] $vddaHigh
+via1 [tie xml right] $vddaHigh
+via1 [tie xsl left] $vddaHigh
+via2 $vddaMidX $vddaHigh
+hwire m2 [strip xsl 0] [expr {$outX + 0.3}] $outHigh 0.4
+via2 $outX $outHigh
+vwire m3 $outX $outLow [expr {$outHigh + 0.2}] 0.6
+set loadGate [gate xml top]
+hwire m2 [expr {$pgateMidX - 0.2}] [strip xml 1] $loadGate 0.32
+via2 $pgateMidX $loadGate
+foreach side {bottom top} {
+    set y [gate xsl $side]
+    hwire m2 [strip xsl 0] [expr {$biasRightX + 0.3}] $y 0.32
+    via2 $biasRightX $y
+}
+
+# tail and its switch
+set biasLeftX -3.0
+set pgateTopX 9.3
+fet pfet_01v8 xst 0.5 68.0 10 0.25 2
+fet pfet_01v8_lvt xmt 4.6 68.0 4 1 2
+set tsrcY 70.5
+set vddaTop 72.0
+set tailY 74.5
+contact xst source $tsrcY
+contact xmt drain $tsrcY
+hwire m2 [strip xst 1] [expr {[strip xmt 2] + 0.16}] $tsrcY 0.32
+contact xst drain $tailY
+hwire m2 [expr {$tailX - 0.3}] [expr {[strip xst 2] + 0.16}] $tailY 0.32
+via2 $tailX $tailY
+vwire m3 $tailX [expr {$pairY + 40.3}] [expr {$tailY + 0.2}] 0.6
+contact xmt source $vddaTop
+hwire m2 [expr {$pairX - 0.3}] [expr {[tie xmt right] + 0.16}] $vddaTop 0.32
+via1 [tie xst left] $vddaTop
+via1 [tie xmt left] $vddaTop
+via1 [tie xmt right] $vddaTop
+via2 $pairX $vddaTop
+foreach side {bottom top} {
+    set y [gate xst $side]
+    hwire m2 [expr {$biasLeftX - 0.3}] [strip xst 1] $y 0.32
+    via2 $biasLeftX $y
+}
+set tailGate [gate xmt top]
+hwire m2 [strip xmt 0] [expr {$pgateTopX + 0.3}] $tailGate 0.32
+via2 $pgateTopX $tailGate
+
+# pair n-well up to the vdda rail
+vwire m1 $pairX [expr {$pairTop - 0.3}] [expr {$pairTop + 1.1}] 0.29
+via1 $pairX [expr {$pairTop + 0.9}]
+via2 $pairX [expr {$pairTop + 0.9}]
+
+# rails along the top
+set vddaRail 82.0
+set pgateRail 84.0
+set biasRail 85.0
+set leftEdge [expr {$vddaLeftX - 0.3}]
+set rightEdge [expr {$biasRightX + 0.3}]
+hwire m2 $leftEdge $rightEdge $vddaRail 1.0
+hwire m2 $leftEdge $rightEdge $pgateRail 0.5
+hwire m2 $leftEdge $rightEdge $biasRail 0.5
+foreach {x rail low} [list $vddaLeftX $vddaRail $vddaLow $pairX $vddaRail [expr {$pairTop + 0.9}] \
+        $vddaMidX $vddaRail $vddaHigh $pgateLeftX $pgateRail $replicaGate $pgateTopX $pgateRail $tailGate \
+        $pgateMidX $pgateRail $loadGate $biasLeftX $biasRail [geo xst y0] $biasRightX $biasRail [geo xsl y0]] {
+    via2 $x $rail
+    vwire m3 $x [expr {$low - 0.2}] [expr {$rail + 0.2}] 0.6
+}
+
+# ports
+set topEdge [expr {$biasRail + 0.25}]
+vwire m3 $inpX $inpTop $topEdge 0.6
+hwire m2 $leftEdge [expr {$pairX - 0.3}] [expr {$pairY + 26.66}] 0.6
+pin vdda m2 40 [expr {$vddaRail - 0.5}] 42 [expr {$vddaRail + 0.5}]
+pin vss m3 [expr {$vssX - 0.3}] $bottomEdge [expr {$vssX + 0.3}] [expr {$bottomEdge + 1}]
+pin inp m3 [expr {$inpX - 0.3}] [expr {$topEdge - 1}] [expr {$inpX + 0.3}] $topEdge
+pin inn m2 $leftEdge [expr {$pairY + 26.36}] [expr {$leftEdge + 1}] [expr {$pairY + 26.96}]
+pin out m3 [expr {$outX - 0.3}] 30 [expr {$outX + 0.3}] 32
+pin pgate m2 40 [expr {$pgateRail - 0.25}] 42 [expr {$pgateRail + 0.25}]
+pin bias_b m2 40 [expr {$biasRail - 0.25}] 42 [expr {$biasRail + 0.25}]
+pin amp_b m3 [expr {$ampX - 0.3}] $bottomEdge [expr {$ampX + 0.3}] [expr {$bottomEdge + 1}]
+pin chg m3 [expr {$chgX - 0.3}] $bottomEdge [expr {$chgX + 0.3}] [expr {$bottomEdge + 1}]
+pin chg_b m3 [expr {$chgbX - 0.3}] $bottomEdge [expr {$chgbX + 0.3}] [expr {$bottomEdge + 1}]
+
+# inner nets named for probes
+name tsrc m2 3.5 $tsrcY
+name tail m3 $tailX 50
+name n1 m3 $n1X 30
+name nd m3 $ndX 30
+name nc m4 32.0 $ncY
+name lsrc m2 63.2 $lsrcY
+name rsrc m2 23.6 $rsrcY
+name rd m3 $rdX -15
 
 select top cell
 gds write altref_amp.gds
