@@ -28,8 +28,15 @@ cload vout 0 2p
 vprobe tap inn dc 0 ac 0
 iprobe 0 tap dc 0 ac 0
 
+* Extraction renumbers the pair's devices, so a copy of one pair unit is held at the
+* pair's own terminal voltages to read its gm/Id on either netlist.
+vpair_gate pair_gate 0 dc 0
+vpair_source pair_source 0 dc 0
+vpair_drain pair_drain 0 dc 0
+xpair pair_drain pair_gate pair_source vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
+
 .control
-save v(vout) v(vref) v(tap) v(inn) v(vdda) v(xamp.tsrc) i(vprobe) i(vsense) @m.xamp.xm1a.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xamp.xm1a.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vout) v(vref) v(tap) v(inn) v(vdda) v(xamp.tsrc) v(xamp.tail) v(xamp.n1) i(vprobe) i(vsense) @m.xpair.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xpair.msky130_fd_pr__pfet_01v8_lvt[id]
 op
 let core_ua = i(vsense)*1e6
 let vout_v = v(vout)
@@ -37,9 +44,13 @@ echo "op_core_ua = $&core_ua"
 echo "op_vout_v = $&vout_v"
 
 * pair inversion and tail headroom
-let pair_gm_over_id = @m.xamp.xm1a.msky130_fd_pr__pfet_01v8_lvt[gm]/@m.xamp.xm1a.msky130_fd_pr__pfet_01v8_lvt[id]
 let tail_vsd_v = v(vdda) - v(xamp.tsrc)
-echo "pair_gm_over_id = $&pair_gm_over_id"
+let pair_gate_v = v(vref)
+let pair_source_v = v(xamp.tail)
+let pair_drain_v = v(xamp.n1)
+set pair_gate = $&pair_gate_v
+set pair_source = $&pair_source_v
+set pair_drain = $&pair_drain_v
 echo "tail_vsd_v = $&tail_vsd_v"
 
 * A dead buffer still gives a loop on the divider, so nothing is measured unless it works.
@@ -88,5 +99,12 @@ if abs(vout_v - 1.2) < 0.018
 else
   echo "operating point is not the working one: no loop figure"
 end
+
+alter vpair_gate dc = $pair_gate
+alter vpair_source dc = $pair_source
+alter vpair_drain dc = $pair_drain
+op
+let pair_gm_over_id = @m.xpair.msky130_fd_pr__pfet_01v8_lvt[gm]/@m.xpair.msky130_fd_pr__pfet_01v8_lvt[id]
+echo "pair_gm_over_id = $&pair_gm_over_id"
 .endc
 .end
