@@ -41,7 +41,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-proc name {net layer x y} {
+proc netlabel {net layer x y} {
     box values [num $x]um [num $y]um [num $x]um [num $y]um
     label $net c $layer
 }
@@ -51,7 +51,7 @@ proc place {device name x y args} {
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
 }
 
-# transistors: the kit's generator with its guard ring, lower left corner of the ring at x0 y0
+# kit transistor in its own guard ring, ring corner at x0 y0
 proc fet {device name x0 y0 w l nf} {
     global geometry
     place $device $name $x0 $y0 w $w l $l nf $nf guard 1
@@ -67,7 +67,7 @@ proc geo {name key} {
     return [dict get $geometry($name) $key]
 }
 
-# strip k of a device: even strips are drains, odd ones sources
+# even strips are drains, odd ones sources
 proc strip {name k} {
     return [expr {[geo $name x0] + 0.57 + $k * [geo $name pitch]}]
 }
@@ -100,8 +100,7 @@ proc tie {name side} {
     return $x
 }
 
-# input pair: ABBA over BAAB, dummies at the row ends
-# A = m1 (inp, drain n1), B = m2 (inn, drain nd)
+# input pair, ABBA over BAAB with dummies at the row ends (A is m1, B is m2)
 set pairX 0
 set pairY 12
 set pairRows {{dummy m1a m2a m2b m1b dummy} {dummy m2c m1c m1d m2d dummy}}
@@ -160,7 +159,7 @@ foreach y [list $pairY [expr {$pairY + 26.66}]] {
     rect m1 [expr {$pairRight - 0.6}] [expr {$y + 0.305}] [expr {$pairRight + 0.145}] [expr {$y + 0.95}]
 }
 
-# mirror: ABBA over BAAB with end dummies, A = m3 (diode), B = m4
+# mirror, ABBA over BAAB with end dummies (A is the diode side m3, B is m4)
 set mirrorX 2.61
 set mirrorY 2
 set mirrorRows {{dummy m3a m4a m4b m3b dummy} {dummy m4c m3c m3d m4d dummy}}
@@ -186,7 +185,7 @@ for {set row 0} {$row < 2} {incr row} {
 set mirrorRight [expr {$mirrorX + 6 * 3.43}]
 set vssX [expr {$mirrorX - 1.1}]
 
-# mirror rails: nd to the left, n1 to the right
+# mirror rails, nd to the left and n1 to the right
 foreach x [list $mirrorX $mirrorRight] {
     vwire m1 $x [expr {$mirrorY + 0.3}] [expr {$mirrorY + 6.14 - 0.3}] 0.29
     vwire mcon $x [expr {$mirrorY + 0.3}] [expr {$mirrorY + 6.14 - 0.3}] 0.17
@@ -212,7 +211,6 @@ vwire m3 $ndX [expr {$mirrorY + 0.2}] [expr {$pairY + 26.66 + [dict get $pairTra
 vwire m3 $n1X [expr {$mirrorY + 1.9}] [expr {$pairY + 26.66 + [dict get $pairTrack n1] + 0.3}] 0.6
 vwire m3 $vssX [expr {$mirrorY + 1.2}] [expr {$mirrorY + 4.9}] 0.6
 
-
 # hold switch beside the mirror, between nd and n1
 fet nfet_01v8 xsh 24.0 $mirrorY 4 0.15 1
 set mirrorN1 [expr {$mirrorY + [dict get $mirrorTrack n1]}]
@@ -229,7 +227,7 @@ gate xsh top 0
 hwire m2 [strip xsh 0] [expr {$ampX + 0.3}] $holdGate 0.32
 via2 $ampX $holdGate
 
-# charger: mirror diode and its switch to nd
+# charger diode and its switch to nd
 set chgX -7.5
 set chgbX 30.0
 set rdX 29.0
@@ -263,7 +261,7 @@ via1 [tie xmd right] $vssLow
 via2 $vssX $vssLow
 vwire m3 $vssX $bottomEdge [expr {$mirrorY + 4.9}] 0.6
 
-# charger: replica load and its switch
+# charger load and its switch
 set vddaLeftX -10.5
 set pgateLeftX -9.0
 fet pfet_01v8_lvt xmr -4 -18 4 1 20
@@ -325,7 +323,7 @@ via2 $rzX $ncY
 via3 $rzX $ncY
 hwire m4 $rzX 34.0 $ncY 0.6
 
-# Cc: four units in a 2 x 2 array; top plates (m4) nc, bottom plates (m3) out
+# Cc as a 2 x 2 array, top plates (m4) on nc and bottom plates (m3) on out
 set ccX 33.0
 set ccY 12.0
 foreach {unit column row} {xcc1 0 0 xcc2 1 0 xcc3 0 1 xcc4 1 1} {
@@ -406,9 +404,9 @@ vwire m1 $pairX [expr {$pairTop - 0.3}] [expr {$pairTop + 1.1}] 0.29
 via1 $pairX [expr {$pairTop + 0.9}]
 via2 $pairX [expr {$pairTop + 0.9}]
 
-# rails along the top
-set vddaRail 82.0
-set pgateRail 84.0
+# rails along the top, vdda between pgate and the switched bias_b
+set pgateRail 82.0
+set vddaRail 83.5
 set biasRail 85.0
 set leftEdge [expr {$vddaLeftX - 0.3}]
 set rightEdge [expr {$biasRightX + 0.3}]
@@ -437,15 +435,15 @@ pin amp_b m3 [expr {$ampX - 0.3}] $bottomEdge [expr {$ampX + 0.3}] [expr {$botto
 pin chg m3 [expr {$chgX - 0.3}] $bottomEdge [expr {$chgX + 0.3}] [expr {$bottomEdge + 1}]
 pin chg_b m3 [expr {$chgbX - 0.3}] $bottomEdge [expr {$chgbX + 0.3}] [expr {$bottomEdge + 1}]
 
-# inner nets named for probes
-name tsrc m2 3.5 $tsrcY
-name tail m3 $tailX 50
-name n1 m3 $n1X 30
-name nd m3 $ndX 30
-name nc m4 32.0 $ncY
-name lsrc m2 63.2 $lsrcY
-name rsrc m2 23.6 $rsrcY
-name rd m3 $rdX -15
+# inner nets labelled, so that probes still find them when a layout fault breaks LVS
+netlabel tsrc m2 3.5 $tsrcY
+netlabel tail m3 $tailX 50
+netlabel n1 m3 $n1X 30
+netlabel nd m3 $ndX 30
+netlabel nc m4 32.0 $ncY
+netlabel lsrc m2 63.2 $lsrcY
+netlabel rsrc m2 23.6 $rsrcY
+netlabel rd m3 $rdX -15
 
 select top cell
 gds write altref_amp.gds
