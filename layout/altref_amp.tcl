@@ -67,13 +67,13 @@ proc geo {name key} {
     return [dict get $geometry($name) $key]
 }
 
-# even strips are drains, odd ones sources
 proc strip {name k} {
     return [expr {[geo $name x0] + 0.57 + $k * [geo $name pitch]}]
 }
 
+# drains on the inner strips, as the schematic's junction areas assume
 proc contact {name side y} {
-    set first [expr {$side eq "source"}]
+    set first [expr {$side eq "drain"}]
     for {set k $first} {$k <= [geo $name nf]} {incr k 2} {via1 [strip $name $k] $y}
 }
 
@@ -242,7 +242,7 @@ contact xmd source $vssLow
 set diodeGate [gate xmd bottom]
 rect m2 -3.9 [expr {$diodeGate - 0.16}] -3.5 [expr {$rdY + 0.16}]
 hwire m2 -3.9 [strip xmd 1] $diodeGate 0.32
-hwire m2 [expr {[strip xsr 1] - 0.16}] [expr {[strip xmd 20] + 0.16}] $rdY 0.32
+hwire m2 [expr {[strip xsr 0] - 0.16}] [expr {[strip xmd 20] + 0.16}] $rdY 0.32
 contact xsr source $rdY
 via2 $rdX $rdY
 contact xsr drain $ndLow
@@ -271,7 +271,7 @@ set vddaLow -14.0
 contact xmr drain $rsrcY
 contact xmr source $vddaLow
 contact xsc source $rsrcY
-hwire m2 [strip xmr 0] [expr {[strip xsc 1] + 0.16}] $rsrcY 0.32
+hwire m2 [strip xmr 0] [expr {[strip xsc 2] + 0.16}] $rsrcY 0.32
 hwire m2 [expr {$vddaLeftX - 0.3}] [expr {[tie xsc left] + 0.16}] $vddaLow 0.32
 via1 [tie xmr left] $vddaLow
 via1 [tie xmr right] $vddaLow
@@ -351,7 +351,7 @@ contact xml drain $lsrcY
 contact xml source $vddaHigh
 contact xsl source $lsrcY
 contact xsl drain $outHigh
-hwire m2 [strip xml 0] [expr {[strip xsl 9] + 0.16}] $lsrcY 0.32
+hwire m2 [strip xml 0] [expr {[strip xsl 10] + 0.16}] $lsrcY 0.32
 hwire m2 [expr {$vddaMidX - 0.3}] [expr {[tie xsl left] + 0.16}] $vddaHigh 0.32
 via1 [tie xml left] $vddaHigh
 via1 [tie xml right] $vddaHigh
@@ -379,7 +379,7 @@ set vddaTop 72.0
 set tailY 74.5
 contact xst source $tsrcY
 contact xmt drain $tsrcY
-hwire m2 [strip xst 1] [expr {[strip xmt 2] + 0.16}] $tsrcY 0.32
+hwire m2 [expr {[strip xst 0] - 0.16}] [expr {[strip xmt 2] + 0.16}] $tsrcY 0.32
 contact xst drain $tailY
 hwire m2 [expr {$tailX - 0.3}] [expr {[strip xst 2] + 0.16}] $tailY 0.32
 via2 $tailX $tailY
