@@ -100,6 +100,7 @@ else
   echo "operating point is not the working one: no loop figure"
 end
 
+* pair unit copy at the pair's operating point
 alter vpair_gate dc = $pair_gate
 alter vpair_source dc = $pair_source
 alter vpair_drain dc = $pair_drain
