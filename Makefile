@@ -68,7 +68,7 @@ rtl-test:
 wake: build
 	signoff sim signoff/altrefbuffer.toml wake --corner tt
 	$(PYTHON) -m measure.plot build/signoff/altrefbuffer.sim.wake/spec/wake/tt/wake.dat \
-	  doc/wake_tt.png --title "wake-up at tt, schematic"
+	  doc/wake_tt.png --title "wake-up at tt, altref_amp and altref_div extracted"
 
 # the psrr bench with the core held off must print no PSRR figure
 psrr-core-off: build

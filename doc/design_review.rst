@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and a second reading of the plan followed
-the first transistor-level cut. Each case that held is listed below with the fix and the bench,
+The plan was reviewed before any circuit was drawn, a second reading of the plan followed the
+first transistor-level cut, and that cut was then reviewed in its own right. Each case that held is listed below with the fix and the bench,
 row or test that covers it. Figures are from the schematic. Rows that name a bench are judged at
 tt, ss_cold, ss_hot and ff_hot by ``signoff run signoff/altrefbuffer.toml``.
 
@@ -71,7 +71,9 @@ First review of the plan
      - A fault patched into a drawn block's netlist never reaches simulation.
      - serious
      - faults in drawn blocks go into their layout scripts
-     - not built yet (fault_layout in signoff/pending)
+     - faults ``cc_quarter_damping``, ``cc_quarter_phase_margin`` and ``charger_off`` patch
+       layout/altref_amp.tcl, ``div_unit_crossed`` patches layout/altref_div.tcl, each rebuilt
+       with ``make layout``
    * - 10
      - The divider's current comes out of the second-stage load, which starves M6 while
        slewing at ss_cold.
@@ -129,3 +131,62 @@ Second reading of the plan
        drives the held node between en_bias and en_amp
      - project row release_lead (wake bench, every corner, within ±0.1 V), fault
        ``charger_off``; the model_agreement row once the model exists
+
+Review of the first transistor cut
+----------------------------------
+
+Figures in this table are from ``signoff run signoff/altrefbuffer.toml`` with altref_amp and
+altref_div extracted and altref_pd and altref_bias from their schematic, at tt, ss_cold, ss_hot
+and ff_hot, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The input pair ran at gm/Id of about 14 /V at tt, in moderate inversion, where the
+       specification names a weak-inversion pair, and the loop's unity-gain frequency was
+       1.7 to 3.1 MHz.
+     - serious
+     - four pfet_01v8_lvt units a side at w = 100 um, nf = 4, l = 0.5 um, in a common
+       centroid; gm/Id 22.3 /V at tt (18.3 to 25.5 over the corners), unity-gain frequency 2.1
+       to 4.0 MHz. Loop gain fell to 41.8 to 46.4 dB, and psrr_10k and output_error lost
+       margin without a row lost (doc/failures.rst, "Input pair in weak inversion costs loop
+       gain").
+     - stb bench figures pair_gm_over_id and tail_vsd_v at every corner; rows phase_margin,
+       damping, psrr_10k, output_error
+   * - 2
+     - README.md said that higher-order fits read the far poles as a pair near critical
+       damping, and presented the wake bench's damping_tail beside the damping row.
+     - serious
+     - ``make stb-poles`` writes doc/stb_poles.log, the closed-loop poles and zeros at every fit
+       order from (2,0) to (6,4) at the four corners; README.md states the caveat from that
+       record and labels damping_tail as a two-pole model fitted to a response with one
+       dominant real pole
+     - doc/stb_poles.log (outside CI); ``test_pole_record_finds_two_real_poles_and_refuses_garble``
+   * - 3
+     - The landing detector compares one diode unit against one degenerated unit, so a
+       mismatch draw could trip the done latch early and stall the core. The startup bench
+       also showed a dip to 3.4 uA one clock after en_bias at ss_cold.
+     - serious
+     - project row bias_startup_mismatch, 30 fixed-seed samples at tt, least 7.93 uA. The dip
+       was the bench reading the ringing current of the gate line's decoupling capacitor at a
+       single time point; the bench now takes 20 ns means (doc/failures.rst, "False
+       core-current dip after en_bias")
+     - rows bias_startup_mismatch and bias_startup (least 7.02 uA, ss_cold)
+   * - 4
+     - README.md cited an outside plan for block contents and loop targets.
+     - minor
+     - README.md states the design's own figures and reasons
+     - README.md
+   * - 5
+     - .ci/run stopped on a missing tool and installed none.
+     - minor
+     - each tool maps to the Debian package that serves it, and apt-get installs what is
+       missing; magic and signoff, which no Debian package serves, fail with their names
+     - .ci/run

@@ -68,3 +68,41 @@ before ``gds write``. LVS then reported a res_generic_po in the layout that the 
 have. After the DRC check, ``gds write`` dropped the resistor marker layer (86/20), so the unit
 was read back as plain poly. The layout scripts now write the GDS without a DRC check of their own
 and leave DRC to sign-off.
+
+False core-current dip after en_bias
+------------------------------------
+
+The startup bench read 3.4 uA at ss_cold one clock after en_bias, against 7.0 uA settled. The
+bench read the bias supply current through vsense at one time point. vsense also carries the
+current of the gate line's decoupling capacitor, and after each enable edge the trapezoidal rule
+lets that current swing by several uA from one time step to the next. The core's own branches,
+printed in a separate ss_cold run of the same deck, carried 8.8 uA at that instant, so the dip
+was a reading of the ringing and not a stall of the core. No circuit was changed. The bench now
+reads each sample as the mean over the 20 ns before it, and the least sample at ss_cold is
+7.0 uA (startup bench of ``signoff run signoff/altrefbuffer.toml``, schematic).
+
+Input pair in weak inversion costs loop gain
+--------------------------------------------
+
+The first pair (two units a side of pfet_01v8_lvt, w = 30 um, l = 2.5 um) ran at gm/Id of about
+14 /V at tt, in moderate inversion, with a unity-gain frequency of 1.7 to 3.1 MHz. The pair now
+has four units a side at w = 100 um (nf = 4), l = 0.5 um, and stb prints gm/Id of 22.3 /V at tt,
+25.5 at ss_cold, 18.8 at ss_hot and 18.3 at ff_hot. The unity-gain frequency rose to 2.2 to
+4.3 MHz, and wake-up at tt fell from 0.92 us to 0.83 us (the latter with the amplifier's
+schematic and the divider extracted, ``signoff sim`` of the wake bench at tt). The short
+channel lowers the first stage's output resistance, so the loop gain fell from 58 to 60 dB to
+41.8 to 46.6 dB, and every row that rests on loop gain lost margin with it, though none was
+lost:
+
+- psrr_10k, worst at ss_hot: 64.5 dB with the first pair, 47.8 dB with the new one (row: at
+  least 40 dB).
+- output_error at tt over 30 samples: 0.97 % with the first pair, -1.00 % with the new one
+  (row: within 1.5 %). The settled output at tt is 1.1979 V (output_level) against 1.1999 V
+  with the first pair, so the mean of the samples moved down by about 0.17 %.
+- damping, least: 1.59 with the first pair at ff_hot, 1.34 with the new one at ff_hot.
+
+First-pair figures are from the CI run of fe4f1a5, new-pair figures from ``signoff run
+signoff/altrefbuffer.toml`` at 76aaecd, both schematic. With the amplifier and divider extracted
+the same rows read 46.8 dB, -1.14 % and 1.22 (README's results table). A cascode in the first
+stage or a longer pair would win the loop gain back, at the cost of headroom at ss_cold and of
+the gm/Id that the weak-inversion pair is for; neither was tried.

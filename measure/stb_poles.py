@@ -17,20 +17,23 @@ ORDERS = ((2, 0), (3, 0), (3, 1), (4, 1), (4, 2), (5, 2), (5, 3), (6, 3), (6, 4)
 
 
 def fits(frequency, response, orders=ORDERS):
-    """One row for each (poles, zeros) order: the rms error, the poles left once doublets are
-    cancelled, the cancelled count, and the dominant pair's (omega_k, zeta) or None."""
+    """One row for each (poles, zeros) order: the rms error, the poles and zeros left once
+    doublets are cancelled, the cancelled count, and the dominant pair's (omega_k, zeta) or None."""
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
     rows = []
     for poles, zeros in orders:
         numerator, denominator, rms = fit_rational(omega, response, poles, zeros)
         raw = np.roots(denominator[::-1])
-        kept = cancel_doublets(raw, np.roots(numerator[::-1]))
+        raw_zeros = np.roots(numerator[::-1])
+        kept = cancel_doublets(raw, raw_zeros)
+        kept_zeros = cancel_doublets(raw_zeros, raw)
         kept = np.array(sorted(kept, key=abs))
+        kept_zeros = np.array(sorted(kept_zeros, key=abs))
         try:
             pair = dominant_pair(kept)
         except MeasurementError:
             pair = None
-        rows.append({"order": (poles, zeros), "rms": rms, "poles": kept,
+        rows.append({"order": (poles, zeros), "rms": rms, "poles": kept, "zeros": kept_zeros,
                      "cancelled": raw.size - kept.size, "pair": pair})
     return rows
 
@@ -44,7 +47,8 @@ def pole_text(pole):
 
 def report(corner, rows):
     lines = [f"corner {corner}",
-             "  order  rms_pct  cancelled  damping  pair_mhz  poles_mhz (real part, imaginary part)"]
+             "  order  rms_pct  cancelled  damping  pair_mhz  poles_mhz (real part, imaginary part)",
+             f"{'and below them':>54}  zeros_mhz"]
     for row in rows:
         poles, zeros = row["order"]
         if row["pair"] is None:
@@ -56,6 +60,8 @@ def report(corner, rows):
         lines.append(f"  ({poles},{zeros})  {row['rms'] * 100:7.3g}  {row['cancelled']:9d}"
                      f"  {damping:>7}  {pair:>8}  "
                      + " ".join(pole_text(pole) for pole in row["poles"]) + unstable)
+        if row["zeros"].size:
+            lines.append(f"{'zeros_mhz':>54}  " + " ".join(pole_text(zero) for zero in row["zeros"]))
     return "\n".join(lines)
 
 

@@ -231,5 +231,6 @@ def test_pole_record_finds_two_real_poles_and_refuses_garble():
         poles = np.sort(-row["poles"].real) / (2 * math.pi)
         assert close(poles[0], 4e6, 0.01) and close(poles[1], 30e6, 0.01)
         assert close(row["pair"][1], (low + high) / (2 * math.sqrt(low * high)), 0.01)
+        assert row["zeros"].size == 0 or np.all(abs(row["zeros"]) > 100e6 * 2 * math.pi)
     assert stb_poles.main([f"tt={CASES / 'garbled.dat'}"]) == 1
     assert stb_poles.main([str(CASES / "ac_three_pole.dat")]) == 1
