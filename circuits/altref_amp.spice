@@ -6,9 +6,10 @@ xmt tsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.3
 xst tail bias_b tsrc vdda sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ under 10 mV at 10 uA, ss_cold
 
 * input pair
-* weak inversion at 5 uA a side: gm/Id near 22 /V at tt, and l = 0.5 keeps the gate capacitance
-* at the tap below the old moderate-inversion pair's. The n-well is on vdda, so the pair stays
-* saturated at fast pmos and 125 C, at a cost of 30 mV of tail headroom at ss_cold.
+* weak inversion at 5 uA a side: gm/Id near 22 /V at tt. l = 0.5 gives W/L = 800 a side within
+* 200 um2 of gate, so the gate capacitance at the divider's tap stays near 0.4 pF. The n-well is
+* on vdda, so the pair stays saturated at fast pmos and 125 C, at a cost of 30 mV of tail
+* headroom at ss_cold.
 * four units a side for a two-dimensional common centroid
 xm1a n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ 200 um2 a side for offset, gm/Id 22 at 5 uA
 xm1b n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ unit of m1
