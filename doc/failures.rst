@@ -106,3 +106,22 @@ signoff/altrefbuffer.toml`` at 76aaecd, both schematic. With the amplifier and d
 the same rows read 46.8 dB, -1.14 % and 1.22 (README's results table). A cascode in the first
 stage or a longer pair would win the loop gain back, at the cost of headroom at ss_cold and of
 the gm/Id that the weak-inversion pair is for; neither was tried.
+
+Drains on the outer strips of the drawn amplifier
+-------------------------------------------------
+
+The first full script of altref_amp contacted the even strips of every multi-finger device as
+drains, which puts the drain on both outer strips. The schematic's junction areas (ad below as,
+for example ad = 14.5 and as = 21.75 for a pair unit) assume drains on the inner strips, so the
+extraction gave each drain the larger junction and each source the smaller one. The contact
+rule in layout/altref_amp.tcl now puts drains on the odd, inner strips, and the switches and
+charger wiring follow it.
+
+Device probe lost on the extracted amplifier
+--------------------------------------------
+
+The stb bench read the pair's gm/Id from the operating point of xm1a inside the amplifier. The
+extraction names its devices X0, X1 and so on, so on the extracted amplifier that probe names no
+device and the figure could not be printed. The bench now holds a copy of one pair unit at the
+pair's gate, source and drain voltages from the operating point and reads gm/Id from the copy,
+which runs the same on the schematic and on the extraction.
