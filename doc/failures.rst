@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while designing is kept here with its cause and fix. Figures are from the
-schematic, run with ``signoff sim signoff/altrefbuffer.toml BENCH --corner CORNER``.
+Each failure met while designing is kept here with its cause and fix. Unless a note names
+another run, its figures are from the schematic, run with ``signoff sim
+signoff/altrefbuffer.toml BENCH --corner CORNER`` before the amplifier and divider were drawn.
 
 Series switches leaked at ff_hot
 --------------------------------
