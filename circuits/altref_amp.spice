@@ -32,14 +32,14 @@ xm4d n1 nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3
 xsh n1 amp_b nd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 20 mV at 5 uA, ss_cold
 
 * second stage
-xm6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=96 l=2 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ 16 times a mirror side at 80 uA, no systematic offset
+xm6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=96 l=2 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ 16 times a mirror side at 80 uA, the mirror's current density, against systematic offset
 xml lsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=88 l=1 nf=22 ad=12.76 as=13.92 pd=94.38 ps=103 $ 22 units, 110 uA
 xsl out bias_b lsrc vdda sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=10 ad=23.2 as=27.84 pd=162.9 ps=195.5 $ under 30 mV at 110 uA, ss_cold
 
 * compensation
 xrz n1 nc vss sky130_fd_pr__res_high_po w=1.41 l=6.5 $ 1.7 kohm, 1.6/gm2 at ss_cold and more elsewhere; more splits the far poles into a complex pair
 * the generator draws at most 30 um a side, so Cc is four equal units
-xcc1 nc out sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.53 pF unit: beta*ft near 3 MHz keeps the dominant pair overdamped, slew 5 V/us
+xcc1 nc out sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.53 pF unit, 2.1 pF in all: beta*ft of 2.1 to 4 MHz keeps the lowest poles real, I_M/Cc near 4.8 V/us at tt
 xcc2 nc out sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit of Cc
 xcc3 nc out sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit of Cc
 xcc4 nc out sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit of Cc
