@@ -126,3 +126,16 @@ extraction names its devices X0, X1 and so on, so on the extracted amplifier tha
 device and the figure could not be printed. The bench now holds a copy of one pair unit at the
 pair's gate, source and drain voltages from the operating point and reads gm/Id from the copy,
 which runs the same on the schematic and on the extraction.
+
+Model slewing slow with C_K taken from the pair's gm
+----------------------------------------------------
+
+The first model bench took S from a copy of one pair unit (four units a side) and C_K as
+S/omega_T. At tt it gave S = 107 uS, C_K = 2.50 pF and a slew rate of 3.86 V/us, and the model
+settled in 0.497 us against 0.445 us for the transistors (settle_err_pct 11.8, inside the 15 %
+row but with little margin). The drawn compensation is 2.19 pF, so the loop's own omega_T is
+about 15 % below gm/Cc: near crossover the mirror's pole already takes part of the mirrored
+half's current. The bench now reads C_K from copies of the compensation capacitors found in the
+netlist as simulated (an ac run on the copies, parasitic capacitance from nc to out included)
+and sets S = omega_T C_K. At tt that gives 4.41 V/us and 4.1 % (runs of ``signoff sim
+signoff/altrefbuffer.toml model --corner tt``, altref_amp and altref_div extracted).

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import stb, stb_poles, wake
+from measure import model, stb, stb_poles, wake
 from measure.poles import dominant_pair, fit_dominant_pair
 from measure.settling import analyse_step, settle_time
 from measure.waveform import MeasurementError, read_table
@@ -234,3 +234,45 @@ def test_pole_record_finds_two_real_poles_and_refuses_garble():
         assert row["zeros"].size == 0 or np.all(abs(row["zeros"]) > 100e6 * 2 * math.pi)
     assert stb_poles.main([f"tt={CASES / 'garbled.dat'}"]) == 1
     assert stb_poles.main([str(CASES / "ac_three_pole.dat")]) == 1
+
+
+# model bench parameters
+
+def test_model_parameters_recover_a_two_pole_amplifier():
+    frequency = np.logspace(1, 9, 321)
+    a0, f1, tau2, ck = 400.0, 20e3, 5e-9, 2.2e-12
+    s = 2j * np.pi * frequency
+    gain = a0 / ((1 + s / (2 * np.pi * f1)) * (1 + s * tau2))
+    table = {"frequency": frequency, "re": gain.real, "im": gain.imag}
+    printed = f"op_beta = 0.5\nck = {ck}\nunit_gm = 25e-6\ntail_id = -9.5e-6\n"
+    parameters, loop = model.parameters_from(printed, table, "case")
+    omega_t = a0 * 2 * np.pi * f1
+    assert close(parameters["a0"], a0, 1e-3)
+    assert close(parameters["tau2"], tau2, 0.02)
+    assert close(loop["omega_t"], omega_t, 0.01)
+    assert close(parameters["s"], omega_t * ck, 0.01)
+    assert close(parameters["im"], 9.5e-6, 1e-9)
+    assert close(loop["pair_gm"], 100e-6, 1e-9)
+
+
+def test_model_parameters_need_a_loop_crossing():
+    frequency = np.logspace(1, 4, 61)
+    gain = np.full(frequency.shape, 400.0 + 0j)
+    table = {"frequency": frequency, "re": gain.real, "im": gain.imag}
+    with pytest.raises(MeasurementError):
+        model.parameters_from("op_beta = 0.5\n", table, "case")
+
+
+def test_model_compensation_copies_only_the_amplifiers_nc_to_out():
+    copies = model.compensation(str(CASES / "amp_compensation.spice")).splitlines()
+    assert copies[0].startswith("vck ck_probe 0")
+    assert sum("cap_mim_m3_1 l=16 w=16" in line for line in copies) == 2
+    assert any(line.endswith("ck_probe 0 1.006e-13") for line in copies)
+    assert not any("l=8" in line or "1.8806e-16" in line for line in copies)
+
+
+def test_model_compensation_missing_is_an_error(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt altref_amp out nc\nCw1 nc out 1f\n.ends altref_amp\n")
+    with pytest.raises(MeasurementError):
+        model.compensation(str(netlist))
