@@ -9,7 +9,7 @@ export PIP_CACHE_DIR := $(abspath build/pip-cache)
 # post scripts run as python3 from signoff, so the environment comes first on PATH
 export PATH := $(abspath $(VENV)/bin):$(PATH)
 
-.PHONY: all build netlist rtl rtl-test layout wake psrr-core-off stb-poles crossings layout-png check test signoff clean
+.PHONY: all build netlist rtl rtl-test layout wake psrr-core-off stb-poles crossings layout-png datasheet check test signoff clean
 
 all: build
 
@@ -92,6 +92,16 @@ stb-poles: build
 # crossings of the corners outside CI, recorded with their misses in doc/crossings.log
 crossings: build
 	python3 corners/crossings.py
+
+# datasheet plots from the sign-off run's folder, and the layout pictures
+# DATASHEET_RUN may also list several signoff sim folders, each bench taken from the first that ran it
+DATASHEET_RUN := build/signoff/altrefbuffer
+
+datasheet: $(PYTHON) layout-png
+	@for run in $(DATASHEET_RUN); do test -f $$run/spec/values.csv || \
+	  { echo "datasheet: no sign-off run in $$run (make signoff writes build/signoff/altrefbuffer)" >&2; \
+	    exit 1; }; done
+	$(PYTHON) -m measure.datasheet $(DATASHEET_RUN) doc
 
 # tests and sign-off
 

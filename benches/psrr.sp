@@ -41,6 +41,12 @@ if abs(vout_v - 1.2) < 0.018
   let psrr_1meg_db = -gain_1meg
   echo "psrr_10k_db = $&psrr_10k_db"
   echo "psrr_1meg_db = $&psrr_1meg_db"
+
+  * response for the datasheet
+  let psrr_db = -vdb(vout)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psrr.dat psrr_db
 else
   echo "operating point is not the working one: no PSRR figure"
 end

@@ -87,14 +87,17 @@ if abs(vout_v - 1.2) < 0.018
     echo "gm_db = $&gm_db"
   end
 
+  * loop gain table for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop.dat loop_db loop_deg
+
   * closed loop from the amplifier's own input, for the dominant-pair fit
   alter @iprobe[acmag] = 0
   alter @vref[acmag] = 1
   ac dec 40 1k 1g
   let re = real(v(vout)/v(vref))
   let im = imag(v(vout)/v(vref))
-  set wr_singlescale
-  set wr_vecnames
   wrdata stb.dat re im
 else
   echo "operating point is not the working one: no loop figure"

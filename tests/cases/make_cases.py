@@ -87,10 +87,10 @@ def controls(time):
             "v(ready)": np.where(time >= 2.21e-6, 1.8, 0.0)}
 
 
-def write_table(name, columns):
+def write_table(name, columns, folder=HERE):
     names = list(columns)
     data = np.column_stack([columns[key] for key in names])
-    with open(HERE / name, "w") as handle:
+    with open(Path(folder) / name, "w") as handle:
         handle.write(HEADER)
         handle.write(" ".join(names) + "\n")
         for row in data:
@@ -105,6 +105,57 @@ def three_pole(frequency, omega_k, zeta, pole_3, gain=2.0):
     s = 2j * math.pi * frequency
     return gain * omega_k ** 2 / ((s * s + 2 * zeta * omega_k * s + omega_k ** 2)
                                   * (1 + s / pole_3))
+
+
+# a run folder for the datasheet plots, laid out as signoff writes it
+RUN_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+CELLS = ("* The cells of bench {bench}\n* altref_amp, extracted by Magic\n"
+         ".subckt altref_amp vdda vss inp inn out pgate bias_b amp_b chg chg_b\n.ends\n"
+         "* altref_div, extracted by Magic\n.subckt altref_div top tap vss\n.ends\n"
+         "* sky130_fd_sc_hd__buf_2\n* altref_pd\n* altref_bias\n")
+
+
+def run_folder(run, bench, name):
+    folder = Path(run) / "spec" / bench / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(CELLS.format(bench=bench))
+    return folder
+
+
+def write_run(run, corners=RUN_CORNERS, samples=30):
+    """wake, stb and psrr tables at each corner, and the output error's samples at tt."""
+    time = np.linspace(0.0, 5.5e-6, 1101)
+    enable = np.where(time >= 1.056e-6, 1.8, 0.0)
+    vout = 1.2 * np.clip((time - 1.45e-6) / 0.3e-6, 0.0, 1.0)
+
+    frequency = np.logspace(3, 9, 241)
+    s = 2j * math.pi * frequency
+    loop = 200 / ((1 + s / (2 * math.pi * 15e3)) * (1 + s / (2 * math.pi * 9e6)))
+
+    supply = np.logspace(2, 8, 121)
+    psrr = 55 - 10 * np.log10(1 + (supply / 2e5) ** 2)
+
+    for corner in corners:
+        write_table("wake.dat", {"time": time, "v(vout)": vout, "v(en)": enable,
+                                 "v(en_amp)": enable, "v(ready)": enable},
+                    run_folder(run, "wake", corner))
+        write_table("loop.dat", {"frequency": frequency, "loop_db": 20 * np.log10(abs(loop)),
+                                 "loop_deg": np.degrees(np.unwrap(np.angle(loop)))},
+                    run_folder(run, "stb", corner))
+        write_table("psrr.dat", {"frequency": supply, "psrr_db": psrr},
+                    run_folder(run, "psrr", corner))
+
+    # the deck prints four decimals, and the row is judged on what was printed
+    errors = np.round(np.linspace(-0.8, 0.3, samples), 4)
+    for number, error in enumerate(errors, start=1):
+        folder = run_folder(run, "outerr", f"tt_sample_{number}")
+        (folder / "run.log").write_text(f"iq_on_ua = 124.556\nerror_pct = {error:.4f}\n")
+    mean, sigma = errors.mean(), errors.std(ddof=1)
+    where = f"tt, 3sigma of {samples} samples"
+    with open(Path(run) / "spec" / "values.csv", "w") as handle:
+        handle.write("row,where,value,unit,netlist\n")
+        for bound in (mean - 3 * sigma, mean + 3 * sigma):
+            handle.write(f'output_error,"{where}",{float(bound)!r},%,schematic\n')
 
 
 def main():
