@@ -156,6 +156,16 @@ def limit_rows():
     return {row["name"]: row for row in rows}
 
 
+def project_rows():
+    path = os.path.join(ROOT, "signoff", "altrefbuffer.toml")
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot read ({error})") from error
+    return {row["name"]: row for row in rows}
+
+
 def limit(rows, name, key):
     if name not in rows or key not in rows[name]:
         raise MeasurementError(f"{LIMITS}: row {name} has no {key}")
@@ -214,6 +224,95 @@ def output_error_data(runs, expected):
             f"{run}: output_error values {bounds} are not the samples' mean -/+ 3 sigma "
             f"({mean - 3 * sigma:.4g}, {mean + 3 * sigma:.4g})")
     return samples, bounds, netlist(folders)
+
+
+def model_data(runs):
+    tables = corner_tables(runs, "model", "release.dat")
+    curves = {}
+    for corner, (table, folder) in tables.items():
+        path = os.path.join(folder, "release.dat")
+        time = trace(table, "time", path)
+        enable = trace(table, "v(en_amp)", path)
+        t_release = crossing(time, enable, enable.max() / 2)
+        curves[corner] = ((time - t_release) * 1e6, trace(table, "v(vout)", path),
+                          trace(table, "v(vout_model)", path))
+    return curves, netlist([folder for _, folder in tables.values()])
+
+
+MODEL_FIGURES = (("im_ua", "I_M (uA)"), ("s_us", "S (uS)"), ("a0", "A0"),
+                 ("ck_pf", "C_K (pF)"), ("tau2_ns", "tau2 (ns)"),
+                 ("slew_v_per_us", "I_M/C_K (V/us)"), ("t_model_us", "t_model (us)"),
+                 ("t_tran_us", "t_tran (us)"), ("settle_err_pct", "settle_err (%)"))
+
+
+def model_parameters(runs):
+    """The model bench's printed parameters and settling times at every corner."""
+    folder = bench_folder(runs, "model")
+    table = {}
+    for corner in CORNERS:
+        log = os.path.join(folder, corner, "command.log")
+        table[corner] = [printed_figure(log, name) for name, _ in MODEL_FIGURES]
+    return table
+
+
+def row_table(runs, rows):
+    """Every row of the run's values.csv with its limit, least, typical and greatest value."""
+    run = next((run for run in runs
+                if os.path.exists(os.path.join(run, "spec", "values.csv"))), None)
+    if run is None:
+        raise MeasurementError(f"no spec/values.csv in {', '.join(runs)}")
+    path = os.path.join(run, "spec", "values.csv")
+    with open(path, newline="") as handle:
+        records = list(csv.DictReader(handle))
+    if not records or not {"row", "where", "value", "unit", "netlist"} <= set(records[0]):
+        raise MeasurementError(f"{path}: no row, where, value, unit and netlist columns")
+    order = []
+    grouped = {}
+    for record in records:
+        if record["row"] not in grouped:
+            order.append(record["row"])
+            grouped[record["row"]] = []
+        grouped[record["row"]].append(record)
+    lines = []
+    for name in order:
+        group = grouped[name]
+        numbers = [float(record["value"]) for record in group]
+        typical = [float(record["value"]) for record in group if record["where"] == "tt"]
+        row = rows.get(name, {})
+        bounds = []
+        if "min" in row:
+            bounds.append(f"at least {row['min']:g}")
+        if "max" in row:
+            bounds.append(f"at most {row['max']:g}")
+        lines.append([name, ", ".join(bounds) or "project row", f"{min(numbers):.4g}",
+                      f"{typical[0]:.4g}" if len(typical) == 1 else "",
+                      f"{max(numbers):.4g}", group[0]["unit"],
+                      ", ".join(sorted({record["netlist"] for record in group}))])
+    return lines
+
+
+def rst_table(header, lines):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    out = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
+    out += ["  ".join((str(cell) or "..").ljust(width) for cell, width in zip(line, widths))
+            for line in lines]
+    out.append(rule)
+    return "\n".join(text.rstrip() for text in out) + "\n"
+
+
+def write_tables(docdir, source, row_lines, model_table):
+    path = os.path.join(docdir, "datasheet_tables.rst")
+    with open(path, "w") as handle:
+        handle.write(f".. {STAMP} from {source}\n\n")
+        handle.write(".. _rows:\n\n")
+        handle.write(rst_table(["Row", "Limit", "Least", "Typical (tt)", "Greatest", "Unit",
+                                "Netlist"], row_lines))
+        handle.write("\n.. _model-parameters:\n\n")
+        handle.write(rst_table(["Corner"] + [label for _, label in MODEL_FIGURES],
+                               [[corner] + [f"{value:.4g}" for value in figures]
+                                for corner, figures in model_table.items()]))
+    return path
 
 
 # drawing
@@ -306,6 +405,22 @@ def draw_output_error(samples, bounds, label, low, high, docdir, source):
     return save(figure, docdir, "datasheet_output_error.png", source)
 
 
+def draw_model(curves, label, docdir, source):
+    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+    for corner, (time, vout, vout_model) in curves.items():
+        axes.plot(time, vout, color=COLOURS[corner], linewidth=1.1, label=f"{corner} transistors")
+        axes.plot(time, vout_model, color=COLOURS[corner], linewidth=1.1, linestyle="--")
+    axes.plot([], [], color="grey", linestyle="--", label="model, dashed")
+    axes.set_xlim(-0.1, 1.5)
+    axes.set_xlabel("time after amplifier release (us)")
+    axes.set_ylabel("VOUT (V)")
+    axes.legend(loc="lower right", fontsize=8)
+    axes.grid(alpha=0.3)
+    title(axes, "Model against transistors from release, feedback factor 0.5, 2 pF", label)
+    figure.tight_layout()
+    return save(figure, docdir, "datasheet_model.png", source)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.datasheet")
     parser.add_argument("runs", nargs="+", metavar="RUNDIR")
@@ -322,6 +437,9 @@ def main(argv=None):
         minimums = {row: (frequency, limit(rows, row, "min"), rows[row].get("stretch", False))
                     for row, frequency in PSRR_ROWS.items()}
         error_limits = (limit(rows, "output_error", "min"), limit(rows, "output_error", "max"))
+        model = model_data(args.runs)
+        parameters = model_parameters(args.runs)
+        row_lines = row_table(args.runs, {**project_rows(), **rows})
     except MeasurementError as error:
         print(f"measure.datasheet: {error}", file=sys.stderr)
         return 1
@@ -332,6 +450,8 @@ def main(argv=None):
         draw_loop(*loop, args.docdir, source),
         draw_psrr(*psrr, minimums, args.docdir, source),
         draw_output_error(*error, *error_limits, args.docdir, source),
+        draw_model(*model, args.docdir, source),
+        write_tables(args.docdir, source, row_lines, parameters),
     ]
     for path in written:
         print(f"wrote {path}")

@@ -144,6 +144,12 @@ def write_run(run, corners=RUN_CORNERS, samples=30):
                     run_folder(run, "stb", corner))
         write_table("psrr.dat", {"frequency": supply, "psrr_db": psrr},
                     run_folder(run, "psrr", corner))
+        folder = run_folder(run, "model", corner)
+        write_table("release.dat", {"time": time, "v(vout)": vout, "v(vout_model)": 0.99 * vout,
+                                    "v(en_amp)": enable}, folder)
+        (folder / "command.log").write_text(
+            "settle_err_pct = 4.07\nt_model_us = 0.463\nt_tran_us = 0.445\nim_ua = 9.64\n"
+            "s_us = 94.1\na0 = 416\nck_pf = 2.19\ntau2_ns = 5.35\nslew_v_per_us = 4.41\n")
 
     # the deck prints four decimals, and the row is judged on what was printed
     errors = np.round(np.linspace(-0.8, 0.3, samples), 4)
