@@ -9,7 +9,7 @@ export PIP_CACHE_DIR := $(abspath build/pip-cache)
 # post scripts run as python3 from signoff, so the environment comes first on PATH
 export PATH := $(abspath $(VENV)/bin):$(PATH)
 
-.PHONY: all build netlist rtl rtl-test layout wake psrr-core-off stb-poles crossings layout-png check test signoff clean
+.PHONY: all build netlist rtl rtl-test layout wake psrr-core-off stb-poles crossings layout-png flow flow-png check test signoff clean
 
 all: build
 
@@ -62,6 +62,20 @@ rtl-test:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/altref_seq_tb.vvp rtl/altref_seq.sv tests/rtl/altref_seq_tb.sv
 	vvp -n build/rtl/altref_seq_tb.vvp
+
+# sequencer through OpenROAD-flow-scripts, from the RTL every time
+
+FLOW_GDS := build/flow/results/sky130hd/altref_seq/base/6_final.gds
+
+flow:
+	sh flow/run.sh
+
+$(FLOW_GDS): rtl/altref_seq.sv $(wildcard flow/*)
+	sh flow/run.sh
+
+flow-png: $(FLOW_GDS)
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/altref_seq_layout.png -rd width=700
+	test $$(stat -c %s doc/altref_seq_layout.png) -lt 150000
 
 # typical wake-up and its plot
 

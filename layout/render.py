@@ -1,4 +1,4 @@
-# klayout -zz -r layout/render.py -rd gds=FILE -rd png=FILE
+# klayout -zz -r layout/render.py -rd gds=FILE -rd png=FILE [-rd width=PIXELS]
 import os
 
 import pya
@@ -16,6 +16,6 @@ view.zoom_fit()
 # small enough to commit, large enough to read the device rows
 cell = view.active_cellview().cell
 box = cell.dbbox()
-width = 900
+width = int(globals().get("width", 900))
 height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
 view.save_image(png, width, min(height, 1400))

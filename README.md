@@ -39,12 +39,13 @@ make wake     # builds everything, runs the typical wake-up and writes doc/wake_
 make check    # pytest, the Icarus test, then signoff run on each configuration and signoff/pending
 ```
 
-Both need ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 and the SKY130 kit
-under PDK_ROOT, and `signoff`, the project's sign-off command, which the project needs and does
-not contain. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on signoff/pending. `.ci/run` is what CI runs:
-it installs the Debian packages of the tools it misses and stops with the tool's name where no
-package serves one (Magic, signoff).
+Both need ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts under FLOW_HOME, Python 3 and the SKY130 kit under PDK_ROOT, and `signoff`,
+the project's sign-off command, which the project needs and does not contain. The last line of
+`signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on signoff/pending. `.ci/run` is what CI runs: it installs the Debian
+packages of the tools it misses and stops with the tool's name where no package serves one (Magic,
+signoff, OpenROAD and its flow scripts).
 
 ![wake-up at tt](doc/wake_tt.png)
 
@@ -202,6 +203,7 @@ power-down current of 0.251 uA (fs at 125 °C), a core current of 7.0 uA, and a 
 | supply, outerr | benches/enable.sp | EN low, then the enables stepped high, ideal 0.6 V (outerr with 30 mismatch samples) |
 | startup | benches/startup.sp | VDDA ramped with en_start high, each release step, then a re-enable; each core-current sample is the mean over the 20 ns before it |
 | logic | benches/logic.sh | the Icarus reset and sequence test, tests/rtl/altref_seq_tb.sv |
+| flow | flow/run.sh | the sequencer from RTL to GDS in OpenROAD-flow-scripts on sky130_fd_sc_hd at 10 MHz, then its slack on the final layout at the slow and the fast Liberty corner in turn, with 5% derates |
 
 Every bench feeds VREF through 10 kΩ, CLK and EN through 50 Ω with 1 ns edges, and loads VOUT
 with 2 pF. The transient benches add 10 mV of 10 kHz ripple to VDDA. The AC benches print the
@@ -212,7 +214,8 @@ because the model assumes a slew from the held level.
 
 Runs outside CI, each recorded in doc/ with its generator named in its first line:
 `make crossings` (doc/crossings.log), `make stb-poles` (doc/stb_poles.log),
-`make psrr-core-off` (doc/psrr_core_held_off.log) and `make layout-png` (the layout pictures).
+`make psrr-core-off` (doc/psrr_core_held_off.log), `make layout-png` (the layout pictures) and
+`make flow-png` (doc/altref_seq_layout.png, the routed sequencer from the flow's final GDS).
 
 ## Planted faults
 
@@ -235,7 +238,7 @@ elsewhere, above the 60 degree row, and the fault stays on signoff/pending with 
 ## Open items
 
 signoff/pending lists what is not met or not built, and CI prints it. At present the Verilog-A
-model and its bench, the self-checking bench around the model, the sequencer's flow, the
+model and its bench, the self-checking bench around the model, the
 datasheet and the planted fault in the core resistor are not built.
 
 Design failures met so far are in doc/failures.rst, and the review cases in doc/design_review.rst.
