@@ -284,7 +284,11 @@ def row_table(runs, rows):
             bounds.append(f"at least {row['min']:g}")
         if "max" in row:
             bounds.append(f"at most {row['max']:g}")
-        lines.append([name, ", ".join(bounds) or "project row", f"{min(numbers):.4g}",
+        limit_text = ", ".join(bounds) or "none"
+        if row.get("stretch"):
+            limit_text += " (goal)"
+        lines.append([name, row.get("about", ""), limit_text,
+                      f"{min(numbers):.4g}",
                       f"{typical[0]:.4g}" if len(typical) == 1 else "",
                       f"{max(numbers):.4g}", group[0]["unit"],
                       ", ".join(sorted({record["netlist"] for record in group}))])
@@ -323,8 +327,8 @@ def datasheet_text(docdir):
 def write_tables(path, text, source, row_lines, model_table):
     """Replace the two generated tables of the datasheet, between their comment lines."""
     tables = {
-        "rows": rst_table(["Row", "Limit", "Least", "Typical (tt)", "Greatest", "Unit",
-                           "Netlist"], row_lines),
+        "rows": rst_table(["Row", "Condition", "Limit", "Least", "Typical (tt)", "Greatest",
+                           "Unit", "Netlist"], row_lines),
         "model": rst_table(["Corner"] + [label for _, label in MODEL_FIGURES],
                            [[corner] + [f"{value:.4g}" for value in figures]
                             for corner, figures in model_table.items()]),
