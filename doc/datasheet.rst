@@ -1,0 +1,402 @@
+altrefbuffer
+============
+
+Power-down reference buffer for SKY130
+--------------------------------------
+
+altrefbuffer is an analog hard macro that buffers a 0.6 V reference, taken through a source
+impedance of up to 10 kΩ, with a non-inverting gain of 2 and holds 1.2 V on a 2 pF sampling
+capacitance. It wakes from EN within 0.1% of its settled output in less than 2 us, and powers
+down to well under 1 uA. It runs from 1.62 V to 1.98 V and from -40 °C to 125 °C.
+
+The amplifier is a pole-splitting Miller two-stage with a nulling resistor, designed
+slew-then-settle. At release its output slews at I_M/Cc from 0 V, and then settles as a linear
+loop whose closed-loop damping is 1 or more at every corner. A clocked sequencer on VDDD
+releases the bias start-up, the bias currents and the amplifier one clock apart, and raises
+READY at count 20.
+
+::
+
+    VDDD                                         VDDA
+    CLK ──┐                                      VREF ──10k──►(+)
+    EN ───┤ altref_seq   en_start ─►┌───────────┐          altref_amp ──┬──► VOUT (2 pF)
+          │ (sync, count) en_bias ─►│ altref_pd │ park,  ┌──►(-)        │
+    READY◄┘               en_amp  ─►│           ├───────►│              │
+                                    └─────┬─────┘ hold   │  altref_div ◄┘
+                                          │ start        └── tap
+                                    ┌─────▼──────┐ pgate
+                                    │ altref_bias├──────────► tail, load, charger
+                                    └────────────┘
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Contents
+   * - altref_bias
+     - Beta multiplier (K = 4) with a res_high_po source resistor, a start-up with a landing
+       detector and a done latch, and the gate line decoupled to VDDA by 1 pF.
+   * - altref_amp
+     - Input pair of pfet_01v8_lvt in weak inversion (four units a side), NMOS mirror load,
+       NMOS second stage with a 110 uA PMOS load, Cc of four 0.53 pF cap_mim_m3_1 units with a
+       1.7 kΩ nulling resistor, series switches in the tail and load, the hold switch of the
+       first-stage output and its replica charger. Drawn.
+   * - altref_div
+     - Two strings of four 5 kΩ res_high_po units, interleaved with end dummies, and a 0.13 pF
+       feed-forward capacitor across the upper string. Drawn.
+   * - altref_pd
+     - VDDA-level enable buffers, charger timing, gate-line parks and the VOUT discharge.
+   * - altref_seq
+     - Two-flop synchroniser, counter held at 20, registered enables and READY, all reset by
+       EN low. Synthesised and routed on sky130_fd_sc_hd.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 70
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - VDDA
+     - supply
+     -
+     - Analog supply, 1.62 V to 1.98 V.
+   * - VDDD
+     - supply
+     -
+     - Sequencer supply, the same range, within 0.1 V of VDDA.
+   * - VSS
+     - ground
+     -
+     - One ground for both domains.
+   * - VREF
+     - input
+     - VDDA
+     - 0.6 V reference, source impedance up to 10 kΩ, never switched.
+   * - VOUT
+     - output
+     - VDDA
+     - 1.2 V into 2 pF, discharged to VSS while EN is low.
+   * - EN
+     - input
+     - VDDD
+     - Asynchronous enable. Low powers everything down at once and resets every flop of the
+       sequencer. It must be held low until VDDD and VDDA are valid.
+   * - CLK
+     - input
+     - VDDD
+     - 10 MHz housekeeping clock, running whenever VDDD is up.
+   * - READY
+     - output
+     - VDDD
+     - High from count 20 until EN falls. It reports the sequence, not VDDA.
+
+Operation
+---------
+
+Sequence
+~~~~~~~~
+
+Every flop of the sequencer is reset while EN is low. EN is synchronised by two flops, and once
+the synchronised enable is high the counter advances on each rising CLK edge and holds at 20.
+A counter state above 20 goes to 20 in one clock. The times below are from EN rising just after
+a CLK edge, at 10 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 14 64
+
+   * - Output
+     - High from
+     - After EN, latest
+     - Releases
+   * - en_start
+     - count 0
+     - 200 ns
+     - The core's gate lines are unparked and the start-up is armed.
+   * - en_bias
+     - count 1
+     - 300 ns
+     - The series switches in the tail and the second-stage load close, and the replica
+       charger holds the first-stage output at the mirror's diode node.
+   * - en_amp
+     - count 2
+     - 400 ns
+     - The first-stage output is released and the VOUT discharge opens.
+   * - READY
+     - count 20
+     - 2.2 us
+     - Nothing. It is a flag, and the wake-up limit does not wait for it.
+
+Because the first-stage output is held at the diode node until en_amp, the second stage sits
+at its working gate voltage and the Miller loop already exists at release, so VOUT slews at
+I_M/Cc from 0 V. The project row release_lead holds any step beyond that slew within 0.1 V,
+because the model assumes it.
+
+EN falling at any count returns every output of the sequencer to 0 without a clock, which opens
+every switch of the analog blocks and discharges VOUT. A new EN rise starts again from count 0.
+
+Wake-up
+~~~~~~~
+
+.. image:: datasheet_wake.png
+   :alt: VOUT and EN against time at four corners
+
+Electrical characteristics
+--------------------------
+
+Every row is simulated in ngspice at four corners of process, supply and temperature. The
+benches feed VREF through 10 kΩ, CLK and EN through 50 Ω with 1 ns edges, and load VOUT with
+2 pF. The transient benches add 10 mV of 10 kHz ripple to VDDA.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDDA, VDDD
+     - Temperature
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 °C
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 °C
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 125 °C
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 125 °C
+
+RUN_NOTE
+
+.. rows, generated by make datasheet
+.. end of rows
+
+.. image:: datasheet_loop.png
+   :alt: loop gain and phase at four corners
+
+.. image:: datasheet_psrr.png
+   :alt: supply rejection against frequency at four corners
+
+Stability
+---------
+
+The loop runs at a feedback factor of 0.5 into 2 pF. The stb bench opens it with Tian's probe
+between the divider tap and the inverting input, and reads the phase margin and the loop gain.
+The damping row is fitted by measure.poles to the closed-loop response from the non-inverting
+input: the lowest order from (2,0) to (6,3) that reproduces it, with doublets within 1%
+cancelled, and the damping of the pair that holds the lowest pole.
+
+STABILITY_NOTE
+
+``make stb-poles`` records the poles and zeros at every fit order from (2,0) to (6,4) at the four
+corners in doc/stb_poles.log, outside CI, with both drawn blocks extracted. In that record the
+two lowest poles are real at every order at ss_cold, ss_hot and ff_hot. At tt they are real at
+every order but the highest, where the (6,4) fit reads the lowest pole as a pair at 4.59 MHz
+with a damping of 0.999 beside a zero at 4.98 MHz. Whether that doublet is in the circuit or
+only in the fit was not simulated apart. The damping row therefore rests on the measurement's
+choice of order up to (6,3).
+
+Mismatch
+--------
+
+Mismatch is drawn with fixed seeds at tt, 30 samples a row. The untrimmed output error is held
+within 1.5% as the mean plus and minus three standard deviations. The bias start-up compares one
+diode unit against one degenerated unit to decide that its core has landed, so a draw could trip
+the done latch early. The project row bias_startup_mismatch therefore holds the least core
+current at 1 uA or more in every sample.
+
+.. image:: datasheet_output_error.png
+   :alt: output error of 30 mismatch samples at tt
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once, outside CI, at the 14 crossings of
+corners/crossings.toml that the specification's ranges allow: ff at -40 °C, ff at 125 °C and
+1.62 V, ss at 1.98 V, sf and fs at 27 °C and at both temperature ends, ss with resistors and
+capacitors low and ff with them high, and VDDD 0.1 V above VDDA at ss_cold and 0.1 V below it
+at ff_hot. doc/crossings.log is its record, with altref_amp and altref_div extracted, and it
+holds no miss. Its least figures are a phase margin of 86.8 degrees and a damping of 1.22, a
+power-down current of 0.251 uA (fs at 125 °C), a core current of 7.0 uA and a wake-up of
+1.124 us (ss_cold with VDDD high).
+
+Model
+-----
+
+model/altref_amp.va is a Verilog-A model of the amplifier for OpenVAF, after the two-pole model
+of the slew-rate paper (Punčochář, "Slew Rate and a Step Response of the Noninverting Structure
+with an Operational Amplifier", Sections 1 and 2). ``make model`` compiles it into build/, and
+signoff/altrefbuffer.toml loads it through [spice] osdi.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Element
+     - Equation
+   * - First stage
+     - i_d = I_M·tanh(S·u_d/I_M) into C_K, with R_i = A0/S beside it
+   * - Second pole
+     - an R–C of time constant τ2, driven from the C_K node without loading it
+   * - Output
+     - a follower of 10 Ω, discharged to VSS through 450 Ω while disabled
+   * - Enable
+     - e = (1 + tanh((V(en) − V(vdd)/2)/50 mV))/2, which scales the first-stage current and
+       the follower, and discharges C_K while low
+
+The enable is a continuous function of its pin voltage, because OpenVAF compiles cross, timer,
+transition, idtmod and absdelay into wrong code.
+
+The model bench (measure/model.py) runs at each corner. An operating point and an AC run of the
+transistors, the amplifier in its own loop with the loop opened for AC by a large inductor,
+give its parameters:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Parameter
+     - Taken from
+   * - I_M
+     - the tail current, from a copy of the tail device held at the tail's terminal voltages
+   * - A0
+     - the open-loop gain at 10 Hz
+   * - C_K
+     - an AC run of copies of the compensation capacitors found between nc and out in the
+       netlist as simulated, parasitic capacitance between those nets included
+   * - S
+     - ω_T·C_K, with ω_T the gain-bandwidth product within a factor of 3 of the loop's
+       crossover
+   * - τ2
+     - the mean phase lag beyond the dominant pole within a factor of 3 of the crossover
+
+The bench then releases the transistors and the model with the same en_amp, each in its own
+loop with the divider (feedback factor 0.5), 2 pF and VREF through 10 kΩ, and runs 4.5 us past
+release. t_tran and t_model are the times from release to the last exit from 0.1% of each one's
+settled output, and settle_err is their difference over t_tran (the model_agreement row, at most
+15%). The project row model_settle_time holds t_model to 1.0 us at every corner.
+
+.. model parameters, generated by make datasheet
+.. end of model parameters
+
+.. image:: datasheet_model.png
+   :alt: model and transistors after release at four corners
+
+MODEL_NOTE
+
+Sequencer
+---------
+
+rtl/altref_seq.sv is tested in three ways.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Test
+     - What it checks
+   * - Icarus (tests/rtl/altref_seq_tb.sv)
+     - Outputs unknown while EN is high from power-up and cleared by EN low with no clock,
+       the release counts and their latest times, EN falling at each count, a restart, EN
+       rising just before a clock edge, a short low pulse on EN, and a counter state above 20.
+       Any unknown output after the first reset counts against the sequencer_reset row.
+   * - ngspice with d_cosim (benches/sequencer.sp)
+     - The sequencer in Icarus drives the amplifier model through sky130_fd_sc_hd__buf_2
+       enable buffers. The bench checks itself: en_start, en_bias and en_amp rise one clock
+       apart, READY rises at count 20 with VOUT within 0.1% of 1.2 V (1.2 mV) of its settled
+       value and that value within 1.5% of 1.2 V, EN falling at counts 0, 1, 2, 10 and 20
+       drops every output and VOUT within 25 ns, before the next clock edge, each new EN rise
+       starts from count 0, and an EN pulse of 50 ns across a clock edge releases nothing. It
+       prints failures (sequencer_bench row, none allowed).
+   * - OpenROAD (flow/run.sh)
+     - The stock flow on sky130_fd_sc_hd at 10 MHz, with slow and fast Liberty corners and a
+       5% derate, and then slack at each corner with that corner alone loaded.
+
+FLOW_NOTE
+
+.. image:: altref_seq_layout.png
+   :alt: routed sequencer
+   :width: 300
+
+Layout
+------
+
+altref_amp and altref_div are drawn by short Magic Tcl scripts in layout/ that place the kit's
+device generators and draw every wire by hand. ``make layout`` writes their GDS into
+build/gds/, and ``make layout-png`` draws the pictures below with KLayout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Block
+     - Area
+     - Matching
+   * - altref_amp
+     - 9300.5 um²
+     - The input pair as a common centroid, ABBA over BAAB, with a dummy at each row end, and
+       the mirror drawn the same way beside it. Cc is a 2 × 2 array of equal units.
+   * - altref_div
+     - 1261.3 um²
+     - The ten units interdigitated (dummy a b b a a b b a dummy) at one pitch inside one
+       guard ring, with the feed-forward capacitor above the row.
+
+Both pass DRC in the kit's KLayout deck and in Magic's full rules, LVS against their schematics,
+and capacitance-only extraction, each in its own configuration (signoff/altref_amp.toml,
+signoff/altref_div.toml). The whole buffer is simulated with both blocks extracted, and with
+altref_bias and altref_pd from their schematics.
+
+.. image:: altref_amp_layout.png
+   :alt: altref_amp layout
+   :width: 420
+
+.. image:: altref_div_layout.png
+   :alt: altref_div layout
+   :width: 300
+
+Planted faults
+--------------
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 40
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - core_resistor
+     - circuits/altref_bias.spice, the core's source resistor at four times its length
+     - model_settle_time
+   * - cc_quarter_damping, cc_quarter_phase_margin
+     - layout/altref_amp.tcl, one of the four Cc units drawn
+     - damping; phase_margin
+   * - charger_off
+     - layout/altref_amp.tcl, the charger's join switch gated by VSS
+     - release_lead
+   * - div_unit_crossed
+     - layout/altref_div.tcl, one unit wired into the other string
+     - LVS of altref_div
+   * - ready_at_19, ready_at_19_bench
+     - rtl/altref_seq.sv, READY at count 19
+     - the Icarus test; sequencer_bench
+
+FAULT_NOTE
+
+Not met
+-------
+
+PENDING_NOTE
