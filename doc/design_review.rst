@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, a second reading of the plan followed the
-first transistor-level cut, and that cut was then reviewed in its own right. Each case that held is listed below with the fix and the bench,
-row or test that covers it. Figures are from the schematic. Rows that name a bench are judged at
-tt, ss_cold, ss_hot and ff_hot by ``signoff run signoff/altrefbuffer.toml``.
+first transistor-level cut, and that cut was then reviewed in its own right. Each case that held
+is listed below with the fix and the bench, row or test that covers it. Figures are from the
+schematic, except in the review of the drawn core, which compares the extracted amplifier and
+divider with their schematics. Rows that name a bench are judged at tt, ss_cold, ss_hot and ff_hot
+by ``signoff run signoff/altrefbuffer.toml``.
 
 First review of the plan
 ------------------------
@@ -190,3 +192,452 @@ and ff_hot, unless the row says otherwise.
      - each tool maps to the Debian package that serves it, and apt-get installs what is
        missing; magic and signoff, which no Debian package serves, fail with their names
      - .ci/run
+
+Review of the drawn core
+------------------------
+
+altref_amp and altref_div were read from their capacitance-only extraction, the netlists that
+``signoff run signoff/altref_amp.toml`` and ``signoff run signoff/altref_div.toml`` write under
+build/signoff/, against circuits/altref_amp.spice and circuits/altref_div.spice. The stb, psrr,
+wake and outerr benches of signoff/altrefbuffer.toml were then run on both netlists. Figures are
+from the layout of commit 46e3ffc, before the fix below, unless a table says otherwise.
+
+Every device of both schematics is drawn at its size. Magic extracts a multi-finger device finger
+by finger, and the fingers add up to the schematic's width. The junction areas and perimeters on
+every net equal the schematic's, for example 58.0 um² and 404.6 um on each drain of the input
+pair and 87.0 um² and 607 um from each side onto the tail. The layout adds only shorted dummies:
+four pair units with every terminal on vdda, four mirror units on vss and the divider's two end
+units.
+
+.. list-table:: Wiring capacitance of the drawn core (fF)
+   :header-rows: 1
+   :widths: 14 8 50
+
+   * - Node
+     - Total
+     - Largest parts
+   * - n1
+     - 122.1
+     - tail 40.9, vss 36.9, inp 19.2, out 9.5, vdda 8.6, nd 5.1
+   * - nd
+     - 99.4
+     - tail 44.3, vss 21.5, inn 15.7, vdda 9.1, n1 5.1
+   * - nc
+     - 106.0
+     - out 100.6, vss 4.2
+   * - out
+     - 169.9
+     - nc 100.6, vss 29.3, lsrc 22.5, n1 9.5, bias_b 5.5
+   * - inp
+     - 54.1
+     - n1 19.2, tail 15.7, vdda 8.5, vss 5.8, inn 2.5
+   * - inn
+     - 44.2
+     - nd 15.7, tail 15.6, vdda 7.6, inp 2.5, vss 1.4
+   * - tail
+     - 166.0
+     - vdda 45.0, nd 44.3, n1 40.9, inp 15.7, inn 15.6
+   * - pgate
+     - 80.1
+     - vdda 46.7, vss 17.1, lsrc 6.2, rsrc 5.7
+   * - bias_b
+     - 29.2
+     - vss 9.7, vdda 7.4, out 5.5, lsrc 4.0, tail 1.3
+   * - amp_b
+     - 5.7
+     - rd 2.4, vss 2.2, chg_b 0.4, n1 0.24, nd 0.16
+   * - chg
+     - 2.6
+     - vss 1.8, pgate 0.4, nd 0.09
+   * - chg_b
+     - 4.9
+     - rd 1.9, vss 1.4, rsrc 0.6, vdda 0.5
+   * - tap (altref_div)
+     - 14.6
+     - vss 7.2, top 6.7, string b 0.6
+   * - top (altref_div)
+     - 10.1
+     - tap 6.7, vss 3.4
+
+Much of this lies inside the devices. One pair unit extracted alone (four fingers of 25 um)
+carries 9.26 fF between its drain and source strips and 3.55 fF between its gate and drain, so
+about 37 fF of drain to tail and 14 fF of input to drain on each side belong to the pair's own
+fingers, and about 7 fF of n1 to out is M6's gate against its own drain strips. One 16 um Cc unit
+extracted alone carries 23.3 fF between its own plates, which accounts for 93 fF of nc to out
+(finding 3). The switch lines couple at most 0.24 fF into n1 or nd, well under 1 mV on n1 for a
+1.8 V edge. The divider's tap carries 14.6 fF beside the pair's 0.4 pF of gate, and the divider's
+inner nodes 1.8 to 3.3 fF each.
+
+.. list-table:: The input pair's two sides
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - Quantity
+     - inp side
+     - inn side
+     - inp side after the fix
+     - inn side after the fix
+   * - input to its own drain (fF)
+     - 19.21
+     - 15.72
+     - 17.07
+     - 15.82
+   * - drain to tail (fF)
+     - 40.87
+     - 44.30
+     - 40.83
+     - 42.02
+   * - input to tail (fF)
+     - 15.65
+     - 15.58
+     - 15.40
+     - 15.58
+   * - input to vdda (fF)
+     - 8.50
+     - 7.59
+     - 8.77
+     - 7.59
+   * - drain to vdda (fF)
+     - 8.61
+     - 9.14
+     - 8.99
+     - 9.69
+   * - drain junction (um², um)
+     - 58.0, 404.6
+     - 58.0, 404.6
+     - 58.0, 404.6
+     - 58.0, 404.6
+   * - mirror drain junction (um², um)
+     - 1.74, 14.32
+     - 1.74, 14.32
+     - 1.74, 14.32
+     - 1.74, 14.32
+
+.. list-table:: Schematic against extraction
+   :header-rows: 1
+   :widths: 26 10 12 12 16
+
+   * - Figure
+     - Corner
+     - Schematic
+     - Extracted
+     - Extracted, plate term removed
+   * - damping
+     - tt
+     - 1.541
+     - 1.360
+     - 1.320
+   * - damping
+     - ss_cold
+     - 1.709
+     - 1.497
+     - 1.460
+   * - damping
+     - ss_hot
+     - 1.628
+     - 1.434
+     - 1.399
+   * - damping
+     - ff_hot
+     - 1.344
+     - 1.221
+     - 1.177
+   * - phase margin (deg)
+     - tt
+     - 90.10
+     - 89.07
+     - 88.75
+   * - phase margin (deg)
+     - ff_hot
+     - 89.70
+     - 88.69
+     - 88.23
+   * - gain margin (dB)
+     - ff_hot
+     - 17.98
+     - 16.73
+     - 16.12
+   * - unity-gain frequency (MHz)
+     - tt
+     - 3.18
+     - 2.98
+     - 3.09
+   * - psrr_10k (dB)
+     - ss_hot
+     - 46.78
+     - 46.82
+     - 46.82
+   * - psrr_1meg (dB)
+     - tt
+     - 40.32
+     - 39.02
+     - 39.30
+   * - psrr_1meg (dB)
+     - ss_cold
+     - 36.03
+     - 34.42
+     - 34.68
+   * - wake time (us)
+     - tt
+     - 0.826
+     - 0.843
+     - 0.822
+   * - wake time (us)
+     - ss_cold
+     - 1.087
+     - 1.123
+     - 1.095
+   * - wake time (us), layout after the fix
+     - ff_hot
+     - 0.665
+     - 0.672
+     - not run
+   * - slew rate (V/us)
+     - tt
+     - 4.29
+     - 4.02
+     - 4.19
+   * - slew rate (V/us)
+     - ss_cold
+     - 2.51
+     - 2.33
+     - 2.42
+   * - release lead (V)
+     - ss_cold
+     - 0.029
+     - 0.033
+     - 0.032
+   * - release lead (V), layout after the fix
+     - ff_hot
+     - -0.042
+     - -0.044
+     - not run
+   * - output error without mismatch (%)
+     - tt
+     - -0.171
+     - -0.171
+     - not run
+   * - output error without mismatch (%)
+     - ss_cold
+     - -0.229
+     - -0.231
+     - not run
+
+The damping row lost the most margin, 0.12 to 0.21 at every corner, and keeps 0.22 over its
+limit at ff_hot. Phase margin fell by about 1 degree, gain margin by 1.2 to 2.1 dB and psrr_1meg
+by 0.9 to 1.6 dB. Wake-up slowed by 1 to 3% as the slew rate fell by 5 to 7%. psrr_10k and the
+output error did not move, because wiring capacitance leaves the operating point alone. The last
+column removes the plate term of finding 3. It recovers most of the wake-up loss and half or more
+of the slew loss, and it takes a further 0.04 off the damping, so the extraction flatters that
+row.
+
+The next table shows where the loss comes from. Each row reruns the deck of a ``signoff sim``
+run folder in ngspice with the named wiring capacitors deleted from the extracted netlists, and
+reads damping with ``measure.stb`` as the bench does. These runs are a sensitivity study outside
+sign-off.
+
+.. list-table:: Extracted figures with parts of the wiring deleted
+   :header-rows: 1
+   :widths: 40 12 12 16
+
+   * - Wiring deleted
+     - damping, tt
+     - damping, ff_hot
+     - psrr_1meg at ss_cold (dB)
+   * - none
+     - 1.360
+     - 1.221
+     - 34.42
+   * - all, in both blocks
+     - 1.541
+     - 1.346
+     - 35.81
+   * - all of altref_amp
+     - 1.529
+     - 1.158
+     - 35.80
+   * - all of altref_div
+     - 1.370
+     - 1.230
+     - 34.43
+   * - every capacitor on nd
+     - 1.517
+     - 1.005
+     - 35.38
+   * - nd to tail
+     - 1.394
+     - 1.264
+     - not run
+   * - nd to inn
+     - 1.428
+     - 1.280
+     - not run
+   * - nd to vss
+     - 1.380
+     - 1.236
+     - not run
+   * - every capacitor on tail
+     - 1.416
+     - 0.996
+     - 34.41
+   * - every capacitor on inp and inn
+     - 1.458
+     - 1.308
+     - 34.51
+   * - every capacitor on n1
+     - 1.369
+     - 1.229
+     - 33.79
+   * - every capacitor on pgate
+     - not run
+     - not run
+     - 35.34
+   * - pgate to vss
+     - not run
+     - not run
+     - 35.02
+   * - plate term (93 fF on nc to out, 6 fF on tap to top)
+     - 1.320
+     - 1.177
+     - 34.68
+
+With every wiring capacitor deleted the extracted deck gives the schematic's stb figures to four
+digits at tt and within 0.4% at ff_hot, where finding 6 applies, so the loop's loss is wiring. The
+divider's wiring is worth 0.01 of damping. Wiring at n1 barely matters, because Cc and M6's gate
+dominate that node. Most of the loss sits at the mirror's diode node nd. An AC current injected at
+nd, with 1 F from each input to ground and read at 20 MHz, gives 217 fF there on the schematic and
+298 fF on the extraction at tt, and 209 fF and 290 fF at ff_hot. That moves the mirror pole from
+55 to 40 MHz at tt and from 67 to 49 MHz at ff_hot, towards the loop's second pole near 20 to 32
+MHz. At ss_cold the schematic's psrr_1meg of 36.03 dB falls to 35.81 dB with no wiring at all,
+which is finding 6, and the wiring takes the rest, chiefly at nd and on pgate.
+
+.. list-table:: Findings on the drawn core
+   :header-rows: 1
+   :widths: 4 26 30 8 26
+
+   * - No.
+     - Finding
+     - Evidence
+     - Severity
+     - Fix, or the reason for none
+   * - 1
+     - The mirror's diode node nd carries 99 fF of wiring, which lowers the mirror pole and
+       costs most of the lost damping. About 51 fF of it is inside the pair's own fingers, and
+       most of the rest is the mirror tracks, the riser and the run down to the charger switch.
+     - nd reads 217 fF on the schematic and 298 fF extracted at tt. Deleting nd's wiring
+       returns the tt damping from 1.360 to 1.517.
+     - moderate
+     - None. The strip coupling inside the pair scales with its width (400 um a side) and
+       comes with the kit's generator. The route's share is worth about 0.02 of damping
+       (nd to vss deleted, 1.380 at tt), too little for a redraw while the row keeps 0.22.
+   * - 2
+     - The pair's risers were drawn unevenly. The inp riser ran 0.4 um from the n1 riser for
+       33 um, and the nd riser 0.4 um from the tail riser for 34 um, so each input saw a
+       different coupling to its own drain.
+     - inp to n1 19.21 fF against inn to nd 15.72 fF, and nd to tail 44.30 fF against n1 to
+       tail 40.87 fF.
+     - minor
+     - Fixed in layout/altref_amp.tcl. The drain risers run over the well ties and the tail
+       and inp risers 2.4 um away from them, with the bias_b riser moved out to make room.
+       Figures before and after are in the table below.
+   * - 3
+     - Magic counts metal4 over metal3 across every MIM unit, although the capacitor's top
+       plate lies between them and is joined to the metal4. This adds 4.4% to Cc and 4.9% to
+       the feed-forward capacitor in every extracted run.
+     - A 16 um unit extracted alone gives 23.3 fF between its plates, an 8 um unit 6.2 fF.
+       Without the term the tt slew rate is 4.19 V/us (4.02 with it) and the ff_hot damping
+       1.177 (1.221 with it).
+     - minor
+     - None in the design. The term belongs to the sign-off's extraction. Extracted figures
+       are pessimistic for wake-up and slew and optimistic by about 0.04 for damping, as the
+       comparison table shows.
+   * - 4
+     - The damping read at ff_hot depends on the fit order that ``measure.stb`` takes, so a
+       change that removes capacitance can lower the reading.
+     - With nd's or the tail's wiring deleted, ff_hot reads 1.005 and 0.996, from (6,3) fits
+       that place a zero within 10% of the lowest pole. The altref_div sign-off
+       reads 1.171 at ff_hot from a (5,2) fit with a doublet at 20.1 and 20.8 MHz, while its
+       (6,4) fit reads 1.225, against 1.235 on the schematic and 1.221 with both blocks
+       extracted.
+     - serious (measurement)
+     - None here, because the cause is the measurement and not the drawing. Any change to the
+       doublet rule in measure/poles.py must be judged against the row's limit first, since
+       a wider rule raises some readings. Every layout change to the core must rerun stb at
+       ff_hot.
+   * - 5
+     - pgate has 17.1 fF to vss from its risers and rail over the field, so the gate line
+       follows vdda less closely at 1 MHz.
+     - Deleting pgate to vss raises psrr_1meg at ss_cold from 34.42 to 35.02 dB.
+     - minor
+     - None. A metal2 shield on vdda under the left pgate riser would take part of it back,
+       and psrr_1meg keeps 14.4 dB over its limit.
+   * - 6
+     - The schematic's multi-finger devices and the extraction's single fingers differ at the
+       process corners, because the kit's corner models scale the threshold shift with the
+       instance's w.
+     - With the extracted amplifier and no wiring the psrr bench draws 83.01 uA from vdda at
+       ss_cold, against 84.52 uA on the schematic, and the same at tt. At one bias point at
+       ss_cold the load (w = 88, nf = 22) carries 21.64 uA, and 22 fingers of 4 um 21.01 uA.
+     - minor
+     - None. The extraction is the intended form, since its finger width equals the bias's
+       reference unit (xmp2, w = 4). altref_bias has nf = 4 and nf = 16 devices in its
+       beta multiplier, so its corner currents will move the same way once it is drawn.
+
+The fix of finding 2 was checked with ``make layout`` and ``signoff run
+signoff/altref_amp.toml`` (DRC, LVS and pex pass, area 9300.5 um² as before), and the stb and
+psrr benches at all four corners. Both planted-fault patches of layout/altref_amp.tcl still
+apply (``patch --dry-run``, five lines of offset).
+
+.. list-table:: Finding 2, before and after the fix
+   :header-rows: 1
+   :widths: 40 12 14 14
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+   * - inp to n1 against inn to nd (fF)
+     - none
+     - 19.21, 15.72
+     - 17.07, 15.82
+   * - nd to tail against n1 to tail (fF)
+     - none
+     - 44.30, 40.87
+     - 42.02, 40.83
+   * - phase margin, altref_amp sign-off (deg)
+     - ff_hot
+     - 88.78
+     - 88.82
+   * - damping
+     - tt
+     - 1.3603
+     - 1.3608
+   * - damping
+     - ff_hot
+     - 1.2206
+     - 1.2212
+   * - psrr_1meg (dB)
+     - ss_cold
+     - 34.416
+     - 34.442
+
+No figure moved by more than 0.04 deg or 0.03 dB, as expected for 2 fF, and the two sides now
+differ by 1.2 fF in each pair of figures.
+
+What was run::
+
+   make build
+   signoff run signoff/altref_amp.toml      # before and after the fix
+   signoff run signoff/altref_div.toml
+   signoff sim signoff/altrefbuffer.toml stb --corner tt,ss_cold,ss_hot,ff_hot [--schematic]
+   signoff sim signoff/altrefbuffer.toml psrr --corner tt,ss_cold,ss_hot,ff_hot [--schematic]
+   signoff sim signoff/altrefbuffer.toml wake --corner tt,ss_cold [--schematic]
+   signoff sim signoff/altrefbuffer.toml wake --corner ff_hot [--schematic]   # after the fix
+   signoff sim signoff/altrefbuffer.toml outerr --corner tt,ss_cold --samples 0 [--schematic]
+   make layout layout-png
+
+The deletion runs, the node capacitance at nd, the single-unit extractions and the corner
+comparison of one device against its fingers were run by hand in ngspice and batch Magic, and
+their scripts are not kept. Not run: the whole ``signoff run signoff/altrefbuffer.toml``, the
+startup and supply benches, mismatch samples of outerr, the planted faults after the fix, and
+any extraction with wire resistance, so no IR drop in the drawn core has been simulated.

@@ -134,13 +134,19 @@ for {set row 0} {$row < 2} {incr row} {
 }
 set inpBottom [expr {$pairY + 0.465}]
 set inpTop [expr {$pairTop - 0.465}]
-hwire m2 [expr {$pairX - 2.4}] [expr {$pairRight + 2.4}] $inpBottom 0.32
-hwire m2 [expr {$pairX - 2.4}] [expr {$pairRight + 2.4}] $inpTop 0.32
+# Drain risers run over the well ties, 2.4 um from the tail and inp risers, so that each input
+# couples alike to its own drain.
+set ndX [expr {$pairX - 0.2}]
+set tailX [expr {$pairX - 3.0}]
+set n1X [expr {$pairRight + 0.2}]
+set inpX [expr {$pairRight + 3.2}]
+hwire m2 [expr {$pairX - 2.4}] [expr {$inpX + 0.3}] $inpBottom 0.32
+hwire m2 [expr {$pairX - 2.4}] [expr {$inpX + 0.3}] $inpTop 0.32
 hwire m2 [expr {$pairX - 0.3}] [expr {$pairRight + 0.3}] [expr {$pairY + 26.66}] 1.25
-set ndX [expr {$pairX - 1.0}]
-set tailX [expr {$pairX - 2.0}]
-set n1X [expr {$pairRight + 1.0}]
-set inpX [expr {$pairRight + 2.0}]
+# tail rails out to their riser
+foreach row {0 1} {
+    hwire m2 [expr {$tailX - 0.3}] [expr {$pairX - 2.4}] [expr {$pairY + $row * 26.66 + [dict get $pairTrack tail]}] 0.6
+}
 foreach {x net} [list $ndX nd $tailX tail $n1X n1] {
     foreach row {0 1} {via2 $x [expr {$pairY + $row * 26.66 + [dict get $pairTrack $net]}]}
 }
@@ -370,7 +376,7 @@ foreach side {bottom top} {
 }
 
 # tail and its switch
-set biasLeftX -3.0
+set biasLeftX -4.2
 set pgateTopX 9.3
 fet pfet_01v8 xst 0.5 68.0 10 0.25 2
 fet pfet_01v8_lvt xmt 4.6 68.0 4 1 2
