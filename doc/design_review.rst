@@ -555,10 +555,9 @@ which is finding 6, and the wiring takes the rest, chiefly at nd and on pgate.
      - The damping read at ff_hot depends on the fit order that ``measure.stb`` takes, so a
        change that removes capacitance can lower the reading.
      - With nd's or the tail's wiring deleted, ff_hot reads 1.005 and 0.996, from (6,3) fits
-       that place a zero within 10% of the lowest pole. The altref_div sign-off
-       reads 1.171 at ff_hot from a (5,2) fit with a doublet at 20.1 and 20.8 MHz, while its
-       (6,4) fit reads 1.225, against 1.235 on the schematic and 1.221 with both blocks
-       extracted.
+       that place a zero within 10% of the lowest pole. The altref_div sign-off reads 1.171 at
+       ff_hot from a (5,2) fit with a doublet at 20.1 and 20.8 MHz, while its (6,4) fit reads
+       1.225, against 1.235 on the schematic and 1.221 with both blocks extracted.
      - serious (measurement)
      - None here, because the cause is the measurement and not the drawing. Any change to the
        doublet rule in measure/poles.py must be judged against the row's limit first, since
