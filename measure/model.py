@@ -3,13 +3,8 @@
     python3 -m measure.model [--vref V] [--after-us US]
 
 Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as a signoff command bench.
-The parameters follow the slew-rate paper's two-pole model (Puncochar, "Slew Rate and a Step
-Response of the Noninverting Structure with an Operational Amplifier", Section 1):
-    I_M  tail current of the input pair
-    S    transconductance of one side of the pair, which is i_d/u_d with the mirror load
-    A0   open-loop gain at low frequency
-    C_K  S/omega_T, with omega_T the gain-bandwidth product
-    tau2 the second pole, from the phase lag beyond the dominant pole near the loop's crossover
+The parameters are those of the slew-rate paper's two-pole model (Puncochar, "Slew Rate and a
+Step Response of the Noninverting Structure with an Operational Amplifier", Section 1).
 """
 
 import argparse
