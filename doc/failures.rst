@@ -139,3 +139,15 @@ half's current. The bench now reads C_K from copies of the compensation capacito
 netlist as simulated (an ac run on the copies, parasitic capacitance from nc to out included)
 and sets S = omega_T C_K. At tt that gives 4.41 V/us and 4.1 % (runs of ``signoff sim
 signoff/altrefbuffer.toml model --corner tt``, altref_amp and altref_div extracted).
+
+Model bench record too short under the core-resistor fault
+----------------------------------------------------------
+
+In the first CI run with the core_resistor fault, the model bench at ss_cold stopped with "has
+not settled by the end of the record", so the row gave no value there and the fault did not
+count as caught. With the core resistor four times as long, the bias gives a 2.5 uA tail, the
+open-loop gain at that operating point is 6.6 and the model's slowest closed-loop pole is near
+0.6 us, so neither output settles within 4.5 us of release. The bench now doubles its record, at
+most twice, until both outputs have settled. Under the fault at ss_cold it then reads t_model
+5.90 us and t_tran 3.18 us over a 9 us record (``signoff sim signoff/altrefbuffer.toml model
+--corner ss_cold`` on a patched copy), and the clean circuit keeps its 4.5 us record.

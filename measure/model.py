@@ -19,6 +19,13 @@ from .waveform import MeasurementError, crossing, read_table, trace
 
 SETTLE_TOLERANCE = 1e-3
 
+# a slow corner or a faulty circuit gets the record doubled, at most this many times
+RECORD_DOUBLINGS = 2
+
+
+class NotSettled(MeasurementError):
+    pass
+
 LEAF_BLOCKS = """\
 xpd vdda 0 en_start en_bias en_amp pgate ngate vout start start_b bias_b amp_b chg chg_b altref_pd
 xbias vdda 0 start start_b pgate ngate altref_bias
@@ -272,7 +279,7 @@ def settle_figures(table, path, logic_high, after):
         final = float(np.mean(values[tail]))
         band = SETTLE_TOLERANCE * abs(final)
         if np.ptp(values[tail]) > 2 * band:
-            raise MeasurementError(f"{path}: {name} has not settled by the end of the record")
+            raise NotSettled(f"{path}: {name} has not settled by the end of the record")
         figures[label] = settle_time(time, values, final, band, t_release)
         figures[label + "_final"] = final
     return figures
@@ -302,11 +309,17 @@ def main(argv=None):
 
         t_start = 50e-9
         t_release = t_start + 200e-9
-        t_stop = t_release + args.after_us * 1e-6
-        run(release_deck(header, netlist, vdd, vdig, args.vref, parameters, t_start, t_stop),
-            "release", folder)
-        path = os.path.join(folder, "release.dat")
-        settle = settle_figures(read_table(path), path, vdig, 4e-6)
+        for doubling in range(RECORD_DOUBLINGS + 1):
+            t_stop = t_release + args.after_us * 1e-6 * 2 ** doubling
+            run(release_deck(header, netlist, vdd, vdig, args.vref, parameters, t_start,
+                             t_stop), "release", folder)
+            path = os.path.join(folder, "release.dat")
+            try:
+                settle = settle_figures(read_table(path), path, vdig, 4e-6)
+                break
+            except NotSettled:
+                if doubling == RECORD_DOUBLINGS:
+                    raise
     except MeasurementError as error:
         print(f"measure.model: {error}", file=sys.stderr)
         return 1
@@ -315,6 +328,7 @@ def main(argv=None):
         "settle_err_pct": 100 * abs(settle["model"] - settle["tran"]) / settle["tran"],
         "t_model_us": settle["model"] * 1e6,
         "t_tran_us": settle["tran"] * 1e6,
+        "record_us": (t_stop - t_release) * 1e6,
         "vout_model_v": settle["model_final"],
         "vout_tran_v": settle["tran_final"],
         "im_ua": parameters["im"] * 1e6,
