@@ -265,12 +265,36 @@ def row_table(runs, rows):
         limit_text = ", ".join(bounds) or "none"
         if row.get("stretch"):
             limit_text += " (goal)"
-        lines.append([name, row.get("about", ""), limit_text,
+        figure = row.get("figure", "")
+        lines.append([name, row.get("about", figure), limit_text,
                       f"{min(numbers):.4g}",
                       f"{typical[0]:.4g}" if len(typical) == 1 else "",
-                      f"{max(numbers):.4g}", group[0]["unit"],
-                      ", ".join(sorted({record["netlist"] for record in group}))])
+                      f"{max(numbers):.4g}", group[0]["unit"], simulated(run, figure)])
     return lines
+
+
+# what a figure's bench simulates, where it is not the transistors alone
+NOT_TRANSISTORS = {
+    "logic.unknown_outputs": "RTL in Icarus",
+    "logic.failures": "RTL in d_cosim and the model",
+    "model.t_model_us": "model, parameters from {}",
+    "model.settle_err_pct": "model against {}",
+}
+
+
+def simulated(run, figure):
+    """Model, RTL, routed layout or transistors, with the blocks that were extracted."""
+    bench = figure.split(".")[0]
+    if bench == "flow":
+        return "routed sequencer"
+    if figure in NOT_TRANSISTORS and "{}" not in NOT_TRANSISTORS[figure]:
+        return NOT_TRANSISTORS[figure]
+    folder = os.path.join(run, "spec", bench)
+    if not os.path.isdir(folder):
+        raise MeasurementError(f"{run}: no run folder of bench {bench} for {figure}")
+    label = netlist(sorted(entry.path for entry in os.scandir(folder) if entry.is_dir()))
+    transistors = "transistors, " + label.split(";")[0]
+    return NOT_TRANSISTORS.get(figure, "{}").format(transistors)
 
 
 def rst_table(header, lines):
