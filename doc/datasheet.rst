@@ -250,9 +250,11 @@ the circuit.
 ``make stb-poles`` records the poles and zeros at every fit order from (2,0) to (6,4) at the four
 corners in doc/stb_poles.log, outside CI, with both drawn blocks extracted. In that record the
 two lowest poles are real at every order at ss_cold, ss_hot and ff_hot. At tt they are real at
-every order but the highest, where the (6,4) fit reads the lowest pole as a pair at 4.59 MHz
-with a damping of 0.999 beside a zero at 4.98 MHz. Whether that doublet is in the circuit or
-only in the fit was not simulated apart. The damping row therefore rests on the measurement's
+every order but the highest, where the (6,4) fit reads the lowest pole as a pair at 4.27 MHz
+with a damping of 0.997 beside a zero at 4.30 MHz, 1.1% away and so just outside the rule that
+cancels doublets. Whether that doublet is in the circuit or only in the fit was not simulated
+apart. The record was made by ``make stb-poles`` at commit 77f5da1, whose circuits and layout
+are those of the CI run. The damping row therefore rests on the measurement's
 choice of order up to (6,3).
 
 Mismatch

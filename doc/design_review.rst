@@ -584,8 +584,8 @@ which is finding 6, and the wiring takes the rest, chiefly at nd and on pgate.
 
 The fix of finding 2 was checked with ``make layout`` and ``signoff run
 signoff/altref_amp.toml`` (DRC, LVS and pex pass, area 9300.5 um² as before), and the stb and
-psrr benches at all four corners. Both planted-fault patches of layout/altref_amp.tcl still
-apply (``patch --dry-run``, five lines of offset).
+psrr benches at all four corners. Both planted-fault patches of layout/altref_amp.tcl applied
+with five lines of offset after the fix (``patch --dry-run``) and were then renumbered to it.
 
 .. list-table:: Finding 2, before and after the fix
    :header-rows: 1
