@@ -69,11 +69,10 @@ model-sweep: build
 
 # sequencer for d_cosim
 
-rtl: build/rtl/altref_seq_cosim.vvp
+rtl: build/rtl/altref_seq_cosim.so
 
-build/rtl/altref_seq_cosim.vvp: rtl/altref_seq.sv rtl/altref_seq_cosim.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+build/rtl/altref_seq_cosim.so: rtl/altref_seq.sv rtl/altref_seq_cosim.sv benches/sequencer_lib.sh
+	sh benches/sequencer_lib.sh build/rtl
 
 # Icarus reset and sequence test
 rtl-test:

@@ -1,6 +1,7 @@
 #!/bin/sh
 # Icarus reset and sequence test of the sequencer RTL (tests/rtl/altref_seq_tb.sv), then the
-# ngspice bench with the sequencer in d_cosim around the amplifier model (benches/sequencer.sp).
+# ngspice bench with the sequencer in d_cosim (Verilator) around the amplifier model
+# (benches/sequencer.sp).
 # Prints unknown_outputs (the sequencer_reset row), rtl_failures, rtl_passed, and failures and
 # checks of the ngspice bench (the sequencer_bench row).
 set -eu
@@ -32,10 +33,10 @@ figure unknown_outputs "$dir/icarus.log"
 
 # ngspice with d_cosim
 : "${SIGNOFF_HEADER:?logic.sh runs as a signoff command bench}" "${SIGNOFF_NETLIST:?}"
-iverilog -g2012 -o "$dir/altref_seq_cosim.vvp" rtl/altref_seq.sv rtl/altref_seq_cosim.sv
+sh benches/sequencer_lib.sh "$dir"
 sed -e "s|\$SIGNOFF_HEADER|$SIGNOFF_HEADER|" -e "s|\$SIGNOFF_NETLIST|$SIGNOFF_NETLIST|" \
     -e "s|\$PDK_ROOT|${PDK_ROOT:-/opt/pdk}|" \
-    -e "s|\$ROOT/build/rtl/altref_seq_cosim.vvp|$(cd "$dir" && pwd)/altref_seq_cosim.vvp|" \
+    -e "s|\$ROOT/build/rtl/altref_seq_cosim.so|$(cd "$dir" && pwd)/altref_seq_cosim.so|" \
     benches/sequencer.sp > "$dir/sequencer.sp"
 ! grep -q '\$ROOT\|\$SIGNOFF\|\$PDK_ROOT' "$dir/sequencer.sp" ||
     fail "a path in benches/sequencer.sp was left unfilled"

@@ -31,12 +31,12 @@ ren en_source en 50
 cen en 0 20f
 
 * sequencer
-* The input bridge has one threshold. Between two thresholds it sends U, which Icarus takes
-* as x, and the 0 to x and x to 1 steps then count as two rising clock edges.
+* The sequencer runs in Verilator. Icarus through ivlng once lost an output edge under load.
+* The input bridge has one threshold, because between two it sends U, an unknown level.
 abridge_in [clk en] [clk_d en_d] bridge_in
 .model bridge_in adc_bridge in_low={0.5*vdig} in_high={0.5*vdig}
 aseq [clk_d en_d] [start_d bias_d amp_d ready_d] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/altref_seq_cosim.vvp"]
+.model sequencer d_cosim simulation="$ROOT/build/rtl/altref_seq_cosim.so"
 abridge_out [start_d bias_d amp_d ready_d] [seq_start seq_bias seq_amp seq_ready] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdig} t_rise=0.2n t_fall=0.2n
 

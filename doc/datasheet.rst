@@ -366,7 +366,9 @@ it takes that A0 from them. The buffer is specified at 1.2 V alone.
 Sequencer
 ---------
 
-rtl/altref_seq.sv is tested in three ways.
+rtl/altref_seq.sv is tested in three ways. In the ngspice benches, the wake bench among them,
+it runs in Verilator through d_cosim, because Icarus through d_cosim once lost an output edge
+under load (doc/failures.rst). The reset test stays in Icarus, which has unknown values.
 
 .. list-table::
    :header-rows: 1
@@ -380,7 +382,7 @@ rtl/altref_seq.sv is tested in three ways.
        rising just before a clock edge, a short low pulse on EN, and a counter state above 20.
        Any unknown output after the first reset counts against the sequencer_reset row.
    * - ngspice with d_cosim (benches/sequencer.sp)
-     - The sequencer in Icarus drives the amplifier model through sky130_fd_sc_hd__buf_2
+     - The sequencer in Verilator drives the amplifier model through sky130_fd_sc_hd__buf_2
        enable buffers. The bench checks itself: en_start, en_bias and en_amp rise one clock
        apart, READY rises at count 20 with VOUT within 0.1% of 1.2 V (1.2 mV) of its settled
        value and that value within 1.5% of 1.2 V, EN falling at counts 0, 1, 2, 10 and 20

@@ -151,3 +151,20 @@ open-loop gain at that operating point is 6.6 and the model's slowest closed-loo
 most twice, until both outputs have settled. Under the fault at ss_cold it then reads t_model
 5.90 us and t_tran 3.18 us over a 9 us record (``signoff sim signoff/altrefbuffer.toml model
 --corner ss_cold`` on a patched copy), and the clean circuit keeps its 4.5 us record.
+
+Sequencer edge lost by the Icarus co-simulation
+-----------------------------------------------
+
+In ``.ci/run`` on a clean clone of 51adf03 the wake bench at tt gave no figure: VOUT never rose
+and measure.wake found no slewing part. The circuits and deck were those of the CI run of
+a0d367e, which passed. The two wake tables are equal to the last digit up to 1.35242 us. At
+1.35260 us the passing run takes the time point of en_bias rising at count 1, and the failing
+run has no such point, while en_amp and READY rise at their counts in both. So the sequencer's
+en_bias edge never reached the circuit. Eleven reruns of the same deck outside signoff, eight of
+them at once, all gave the passing result. ngspice's Icarus shim (ivlng) hands control between
+ngspice and a VVP thread with condition variables and no predicate, so a wakeup out of turn can
+let the two run together. That reading was taken from the shim's source and was not shown in a
+debugger. The wake and sequencer benches now run the sequencer in Verilator, built by
+benches/sequencer_lib.sh through ngspice's vlnggen, which steps the model in ngspice's own
+thread. The wake bench at tt gives the same figures as before (t_wake 0.84271 us, ``signoff
+sim signoff/altrefbuffer.toml wake --corner tt``), and the Icarus reset test is unchanged.

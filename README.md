@@ -19,7 +19,7 @@ make wake     # builds everything, runs the typical wake-up and writes doc/wake_
 make check    # pytest, the Icarus test, then signoff run on each configuration and signoff/pending
 ```
 
-Both need ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenVAF, OpenROAD with
+Both need ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, OpenVAF, OpenROAD with
 OpenROAD-flow-scripts under FLOW_HOME, Python 3 and the SKY130 kit under PDK_ROOT, and `signoff`,
 the project's sign-off command, which the project needs and does not contain. The last line of
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -73,13 +73,13 @@ altref_amp is 9300.5 um² and altref_div 1261.3 um².
 
 | Bench | Source | What it runs |
 |---|---|---|
-| wake | benches/wake.sp, post `measure.wake` | whole macro with the sequencer in d_cosim, EN rising 5 ns after a CLK edge |
+| wake | benches/wake.sp, post `measure.wake` | whole macro with the sequencer in d_cosim (Verilator), EN rising 5 ns after a CLK edge |
 | stb | benches/stb.sp, post `measure.stb` | Tian's probe between the divider tap and the inverting input, then the closed-loop response for the damping fit |
 | psrr | benches/psrr.sp | AC on VDDA with the enables high |
 | supply, outerr | benches/enable.sp | EN low, then the enables stepped high (outerr with 30 mismatch samples) |
 | startup | benches/startup.sp | VDDA ramped with en_start high, each release step, then a re-enable |
 | model | `measure.model` | the model's parameters from the transistors, then model and transistors released together, at each corner |
-| logic | benches/logic.sh, benches/sequencer.sp | the Icarus reset and sequence test, then the sequencer in d_cosim around the model, self-checking |
+| logic | benches/logic.sh, benches/sequencer.sp | the Icarus reset and sequence test, then the sequencer in d_cosim (Verilator) around the model, self-checking |
 | flow | flow/run.sh | OpenROAD-flow-scripts on sky130_fd_sc_hd, slack at the slow and fast corners with a 5% derate |
 
 Runs outside CI, each recorded in doc/ with its generator named in its first line:
