@@ -179,7 +179,7 @@ benches feed VREF through 10 kΩ, CLK and EN through 50 Ω with 1 ns edges, and 
      - 125 °C
 
 The table below is written by ``make datasheet`` from the sign-off run of ``.ci/run`` on a
-clean clone of commit a0d367e with an empty HOME, on 2026-12-25 (CI time 443 s). Least and
+clean clone of commit 0d71df2 with an empty HOME, on 2026-12-25 (CI time 452 s). Least and
 greatest are taken over the corners a row runs at. For output_error they are the mean minus and
 plus three standard deviations of 30 mismatch samples at tt, and for bias_startup_mismatch the
 least and greatest of its 30 samples. Typical is the tt figure where the row has one. In rows
@@ -236,11 +236,11 @@ The damping row is fitted by measure.poles to the closed-loop response from the 
 input: the lowest order from (2,0) to (6,3) that reproduces it, with doublets within 1%
 cancelled, and the damping of the pair that holds the lowest pole.
 
-In the CI run of commit a0d367e the loop gain at low frequency is 41.8 dB (ss_hot) to 46.4 dB (ss_cold), the
-unity-gain frequency 2.07 MHz (ss_cold) to 3.98 MHz (ff_hot), the phase margin 88.7 to 90.1
-degrees and the gain margin 16.8 dB (ff_hot) to 20.0 dB. The input pair runs at a gm/Id of 18.3
-to 25.5 /V, and the tail keeps at least 0.42 V across it (ss_cold). The wake bench measures a
-slew rate of 2.33 V/us at ss_cold, 4.02 V/us at tt and 7.84 V/us at ff_hot.
+In the CI run of commit 0d71df2 the loop gain at low frequency is 41.8 dB (ss_hot) to 46.4 dB
+(ss_cold), the unity-gain frequency 2.07 MHz (ss_cold) to 3.98 MHz (ff_hot), the phase margin
+88.7 to 90.1 degrees and the gain margin 16.8 dB (ff_hot) to 20.0 dB. The input pair runs at a
+gm/Id of 18.3 to 25.5 /V, and the tail keeps at least 0.42 V across it (ss_cold). The wake bench
+measures a slew rate of 2.33 V/us at ss_cold, 4.02 V/us at tt and 7.84 V/us at ff_hot.
 
 The loop gain plot shows a notch near 8 MHz, where the phase falls through -180 degrees with the
 gain 16.8 dB or more below 1 (the gain margin above), and above 40 MHz the loop gain levels out
@@ -393,16 +393,16 @@ under load (doc/failures.rst). The reset test stays in Icarus, which has unknown
      - The stock flow on sky130_fd_sc_hd at 10 MHz, with slow and fast Liberty corners and a
        5% derate, and then slack at each corner with that corner alone loaded.
 
-flow/run.sh takes the sequencer through OpenROAD-flow-scripts on a 60 µm by 60 µm die, in 105 s
-on two cores in the CI run of commit a0d367e. It gives 55 cells beside the tap and fill cells, with 10 flops, because
-synthesis merges the synchroniser's second stage with the en_start register, which has the same
-input and reset. The slow Liberty corner is ss at -40 °C and 1.60 V and the fast one ff at
--40 °C and 1.95 V, the kit's nearest to the supply range. Each is timed alone on the final
-layout with the flow's parasitics and a derate of 0.95 early and 1.05 late. EN has a 10 ns bound
-to every reset pin and no removal check, because the flops other than the synchroniser's first
-stage keep their reset value until a clock after EN rises.
+flow/run.sh takes the sequencer through OpenROAD-flow-scripts on a 60 µm by 60 µm die, in 113 s
+on two cores in the CI run of commit 0d71df2. It gives 55 cells beside the tap and fill cells,
+with 10 flops, because synthesis merges the synchroniser's second stage with the en_start
+register, which has the same input and reset. The slow Liberty corner is ss at -40 °C and 1.60 V
+and the fast one ff at -40 °C and 1.95 V, the kit's nearest to the supply range. Each is timed
+alone on the final layout with the flow's parasitics and a derate of 0.95 early and 1.05 late.
+EN has a 10 ns bound to every reset pin and no removal check, because the flops other than the
+synchroniser's first stage keep their reset value until a clock after EN rises.
 
-.. list-table:: Flow results (the CI run of commit a0d367e)
+.. list-table:: Flow results (the CI run of commit 0d71df2)
    :header-rows: 1
 
    * - Figure
