@@ -14,7 +14,7 @@ rref ref_source vref 10k
 * 10 MHz clock, edges at 50 ns + k 100 ns
 vclk clk_source 0 pulse(0 {vdig} 50n 1n 1n 49n 100n)
 rclk clk_source clk 50
-cclk clk 0 20f
+cclk clk 0 20f $ clock pin and route, as in the wake bench
 
 * EN: a full wake-up dropped at count 20, drops at counts 0, 1, 2 and 10, a pulse of 50 ns
 * across a clock edge, and a last wake-up. Each rise is 5 ns after a clock edge and each
@@ -28,7 +28,7 @@ ven en_source 0 pwl(
 + 7030n 0 7031n {vdig} 7080n {vdig} 7081n 0
 + 7555n 0 7556n {vdig})
 ren en_source en 50
-cen en 0 20f
+cen en 0 20f $ same as the clock
 
 * sequencer
 * The sequencer runs in Verilator. Icarus through ivlng once lost an output edge under load.
@@ -45,16 +45,16 @@ xbuf_start seq_start 0 0 vddd vddd en_start sky130_fd_sc_hd__buf_2
 xbuf_bias seq_bias 0 0 vddd vddd en_bias sky130_fd_sc_hd__buf_2
 xbuf_amp seq_amp 0 0 vddd vddd en_amp sky130_fd_sc_hd__buf_2
 xbuf_ready seq_ready 0 0 vddd vddd ready sky130_fd_sc_hd__buf_2
-cw_start en_start 0 10f
-cw_bias en_bias 0 10f
-cw_amp en_amp 0 10f
-cw_ready ready 0 10f
+cw_start en_start 0 10f $ route to the macro pin, estimated, as in the wake bench
+cw_bias en_bias 0 10f $ same estimate
+cw_amp en_amp 0 10f $ same estimate, the model's enable pin draws nothing
+cw_ready ready 0 10f $ same estimate
 
 * amplifier model, at its typical parameters, in the buffer's loop
 namp vref tap vout en_amp vdda 0 amp_model
 .model amp_model altref_amp_model
 xdiv vout tap 0 altref_div
-cload vout 0 2p
+cload vout 0 2p $ the sampling capacitance
 
 .control
 save v(en) v(en_start) v(en_bias) v(en_amp) v(ready) v(vout) v(vddd)

@@ -152,7 +152,8 @@ Electrical characteristics
 
 Every row is simulated in ngspice at four corners of process, supply and temperature. The
 benches feed VREF through 10 kΩ, CLK and EN through 50 Ω with 1 ns edges, and load VOUT with
-2 pF. The transient benches add 10 mV of 10 kHz ripple to VDDA.
+2 pF. The wake, supply, output-error and start-up benches add 10 mV of 10 kHz ripple to VDDA,
+and the model bench runs from a clean supply.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -254,8 +255,8 @@ every order but the highest, where the (6,4) fit reads the lowest pole as a pair
 with a damping of 0.997 beside a zero at 4.30 MHz, 1.1% away and so just outside the rule that
 cancels doublets. Whether that doublet is in the circuit or only in the fit was not simulated
 apart. The record was made by ``make stb-poles`` at commit 77f5da1, whose circuits and layout
-are those of the CI run. The damping row therefore rests on the measurement's
-choice of order up to (6,3).
+are those of the CI run. The damping row therefore rests on the measurement's choice of order
+up to (6,3).
 
 Mismatch
 --------
@@ -310,7 +311,8 @@ transition, idtmod and absdelay into wrong code.
 
 The model bench (measure/model.py) runs at each corner. An operating point and an AC run of the
 transistors, the amplifier in its own loop with the loop opened for AC by a large inductor,
-give its parameters:
+give its parameters. The bench stops with an error if the bias core carries less than 1 uA at
+that operating point, because it is then not the working one.
 
 .. list-table::
    :header-rows: 1
@@ -333,7 +335,7 @@ give its parameters:
 
 The bench then releases the transistors and the model with the same en_amp, each in its own
 loop with the divider (feedback factor 0.5), 2 pF and VREF through 10 kΩ, and runs 4.5 us past
-release. t_tran and t_model are the times from release to the last exit from 0.1% of each one's
+release. If either output has not settled by then, the record is doubled, at most twice. t_tran and t_model are the times from release to the last exit from 0.1% of each one's
 settled output, and settle_err is their difference over t_tran (the model_agreement row, at most
 15%). The project row model_settle_time holds t_model to 1.0 us at every corner.
 
@@ -358,7 +360,7 @@ At every corner the model settles within 9% of the transistors, and within 0.74 
 release. The model's settled output is 1.190 to 1.194 V against 1.1972 to 1.1995 V on the
 transistors, because it has A0 but no offset. ``make model-sweep`` runs the model bench at tt
 with the reference at 0.1 V to 0.6 V, so that the release steps run from 0.2 V to 1.2 V, and
-doc/model_sweep.log records it. settle_err is at most 9.0% at every step. Below a 0.6 V step
+doc/model_sweep.log records it. settle_err is at most 9.1% at every step. Below a 0.6 V step
 the output stage leaves saturation (A0 of 10 at a 0.2 V output and 51 at 0.4 V), so the
 transistors no longer reach the output the gain sets, and the model follows them only because
 it takes that A0 from them. The buffer is specified at 1.2 V alone.
@@ -450,7 +452,7 @@ build/gds/, and ``make layout-png`` draws the pictures below with KLayout.
 
 Both pass DRC in the kit's KLayout deck and in Magic's full rules, LVS against their schematics,
 and capacitance-only extraction, each in its own configuration (signoff/altref_amp.toml,
-signoff/altref_div.toml). The whole buffer is simulated with both blocks extracted, and with
+signoff/altref_div.toml). The areas are the figures lines of those two runs in CI_RUN. The whole buffer is simulated with both blocks extracted, and with
 altref_bias and altref_pd from their schematics.
 
 .. image:: altref_amp_layout.png

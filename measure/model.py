@@ -26,10 +26,16 @@ RECORD_DOUBLINGS = 2
 class NotSettled(MeasurementError):
     pass
 
+
+# the core's supply is sensed, so its current shows whether the bias has started
 LEAF_BLOCKS = """\
+vsense vdda vdda_core dc 0
 xpd vdda 0 en_start en_bias en_amp pgate ngate vout start start_b bias_b amp_b chg chg_b altref_pd
-xbias vdda 0 start start_b pgate ngate altref_bias
+xbias vdda_core 0 start start_b pgate ngate altref_bias
 """
+
+# below the bias_startup row's limit the operating point is not the working one
+LEAST_CORE_CURRENT = 1e-6
 
 # One pair unit and the tail device, copied at the circuit's own terminal voltages, give the
 # pair's gm and the tail current on an extracted netlist too, where devices are renumbered.
@@ -101,9 +107,10 @@ def loop_deck(header, netlist, vdd, vdig, vref, capacitors):
 vdda vdda 0 dc {vdd}
 vref ref_source 0 dc {vref}
 rref ref_source vref 10k
-vstart en_start 0 dc {vdig}
-vbias en_bias 0 dc {vdig}
-vamp en_amp 0 dc {vdig}
+ven en_source 0 dc {vdig}
+rstart en_source en_start 50
+rbias en_source en_bias 50
+ramp en_source en_amp 50
 {LEAF_BLOCKS}xamp vdda 0 vref inn vout pgate bias_b amp_b chg chg_b altref_amp
 xdiv vout tap 0 altref_div
 cload vout 0 2p
@@ -112,10 +119,12 @@ cbreak inn drive 1
 vdrive drive 0 dc 0 ac 1
 {COPIES}{capacitors}
 .control
-save v(vout) v(tap) v(inn) v(vref) i(vck) v(pgate) v(vdda) v(xamp.tsrc) v(xamp.tail) v(xamp.n1) {UNIT}[gm] {UNIT}[id] {TAIL}[id]
+save v(vout) v(tap) v(inn) v(vref) i(vck) i(vsense) v(pgate) v(vdda) v(xamp.tsrc) v(xamp.tail) v(xamp.n1) {UNIT}[gm] {UNIT}[id] {TAIL}[id]
 op
 let op_vout = v(vout)
 let op_beta = v(tap)/v(vout)
+let op_core = i(vsense)
+echo "op_core = $&op_core"
 let unit_gate_v = v(vref)
 let unit_source_v = v(xamp.tail)
 let unit_drain_v = v(xamp.n1)
@@ -232,6 +241,10 @@ def parameters_from(op_output, table, path):
     frequency = trace(table, "frequency", path)
     gain = trace(table, "re", path) + 1j * trace(table, "im", path)
     beta = echoed(op_output, "op_beta", "loop.sp")
+    core = echoed(op_output, "op_core", "loop.sp")
+    if core < LEAST_CORE_CURRENT:
+        raise MeasurementError(f"loop.sp: the operating point has {core * 1e6:.3g} uA in the "
+                               "bias core, so it is not the working one")
 
     a0 = float(abs(gain[0]))
     f1 = dominant_pole(frequency, gain, a0)
@@ -264,7 +277,8 @@ def parameters_from(op_output, table, path):
         "a0": a0,
         "ck": ck,
         "tau2": tau2,
-    }, {"beta": beta, "f_cross": f_cross, "f1": f1, "omega_t": omega_t, "pair_gm": pair_gm}
+    }, {"beta": beta, "f_cross": f_cross, "f1": f1, "omega_t": omega_t, "pair_gm": pair_gm,
+        "core": core}
 
 
 def settle_figures(table, path, logic_high, after):
@@ -338,6 +352,7 @@ def main(argv=None):
         "tau2_ns": parameters["tau2"] * 1e9,
         "slew_v_per_us": parameters["im"] / parameters["ck"] * 1e-6,
         "pair_gm_us": loop["pair_gm"] * 1e6,
+        "op_core_ua": loop["core"] * 1e6,
         "beta": loop["beta"],
         "f_cross_mhz": loop["f_cross"] * 1e-6,
     }

@@ -12,7 +12,8 @@ module altref_amp_model(inp, inn, out, en, vdd, vss);
 
     // input stage
     // The defaults are the model bench's figures at tt with altref_amp and altref_div
-    // extracted. The model bench sets all five at each corner.
+    // extracted (signoff sim of the model bench at tt, commit 63949ad), rounded. The model
+    // bench sets all five at each corner, and only the sequencer bench uses the defaults.
     parameter real im = 9.64e-6 from (0:inf);       // current limit I_M
     parameter real s = 94.1e-6 from (0:inf);        // transconductance S
     parameter real a0 = 416 from (1:inf);           // open-loop gain A0

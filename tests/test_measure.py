@@ -244,7 +244,7 @@ def test_model_parameters_recover_a_two_pole_amplifier():
     s = 2j * np.pi * frequency
     gain = a0 / ((1 + s / (2 * np.pi * f1)) * (1 + s * tau2))
     table = {"frequency": frequency, "re": gain.real, "im": gain.imag}
-    printed = f"op_beta = 0.5\nck = {ck}\nunit_gm = 25e-6\ntail_id = -9.5e-6\n"
+    printed = f"op_beta = 0.5\nop_core = 10e-6\nck = {ck}\nunit_gm = 25e-6\ntail_id = -9.5e-6\n"
     parameters, loop = model.parameters_from(printed, table, "case")
     omega_t = a0 * 2 * np.pi * f1
     assert close(parameters["a0"], a0, 1e-3)
@@ -260,7 +260,16 @@ def test_model_parameters_need_a_loop_crossing():
     gain = np.full(frequency.shape, 400.0 + 0j)
     table = {"frequency": frequency, "re": gain.real, "im": gain.imag}
     with pytest.raises(MeasurementError):
-        model.parameters_from("op_beta = 0.5\n", table, "case")
+        model.parameters_from("op_beta = 0.5\nop_core = 10e-6\n", table, "case")
+
+
+def test_model_parameters_refuse_an_operating_point_with_the_core_off():
+    frequency = np.logspace(1, 9, 321)
+    s = 2j * np.pi * frequency
+    gain = 400 / ((1 + s / (2 * np.pi * 20e3)) * (1 + s * 5e-9))
+    table = {"frequency": frequency, "re": gain.real, "im": gain.imag}
+    with pytest.raises(MeasurementError, match="not the working one"):
+        model.parameters_from("op_beta = 0.5\nop_core = 2e-9\n", table, "case")
 
 
 def test_model_compensation_copies_only_the_amplifiers_nc_to_out():
