@@ -180,7 +180,7 @@ and the model bench runs from a clean supply.
      - 125 °C
 
 The table below is written by ``make datasheet`` from the sign-off run of ``.ci/run`` on a
-clean clone of commit 0d71df2 with an empty HOME, on 2026-12-25 (CI time 452 s). Least and
+clean clone of commit aa14376 with an empty HOME, on 2026-12-25 (CI time 375 s). Least and
 greatest are taken over the corners a row runs at. For output_error they are the mean minus and
 plus three standard deviations of 30 mismatch samples at tt, and for bias_startup_mismatch the
 least and greatest of its 30 samples. Typical is the tt figure where the row has one. In rows
@@ -207,7 +207,7 @@ damping                closed-loop damping ratio at feedback factor 0.5 with 2 p
 output_level_typical   settled output after wake-up, whole buffer with its sequencer                                              at least 1.182, at most 1.218  1.198      1.198         1.198      V     transistors, altref_amp and altref_div extracted
 output_level           settled output after wake-up, whole buffer with its sequencer                                              at least 1.182, at most 1.218  1.197      1.198         1.2        V     transistors, altref_amp and altref_div extracted
 bias_startup           least core current after a supply ramp and after a re-enable                                               at least 1                     7.019      9.988         15.03      uA    transistors, altref_amp and altref_div extracted
-model_agreement        0.1% settling after amplifier release, model against transistors at the same corner                        at most 15                     1.393      4.083         8.682      %     model against transistors, altref_amp and altref_div extracted
+model_agreement        0.1% settling after amplifier release, model against transistors at the same corner                        at most 15                     1.391      4.085         8.682      %     model against transistors, altref_amp and altref_div extracted
 sequencer_bench        failed checks of the self-checking bench around the model                                                  at most 0                      0          0             0          ..    RTL in d_cosim and the model
 sequencer_reset        outputs unknown after reset in Icarus                                                                      at most 0                      0          0             0          ..    RTL in Icarus
 flow_setup_slow        flow.setup_slack_ss_ns                                                                                     at least 0                     9.846      9.846         9.846      ns    routed sequencer
@@ -237,7 +237,7 @@ The damping row is fitted by measure.poles to the closed-loop response from the 
 input: the lowest order from (2,0) to (6,3) that reproduces it, with doublets within 1%
 cancelled, and the damping of the pair that holds the lowest pole.
 
-In the CI run of commit 0d71df2 the loop gain at low frequency is 41.8 dB (ss_hot) to 46.4 dB
+In the CI run of commit aa14376 the loop gain at low frequency is 41.8 dB (ss_hot) to 46.4 dB
 (ss_cold), the unity-gain frequency 2.07 MHz (ss_cold) to 3.98 MHz (ff_hot), the phase margin
 88.7 to 90.1 degrees and the gain margin 16.8 dB (ff_hot) to 20.0 dB. The input pair runs at a
 gm/Id of 18.3 to 25.5 /V, and the tail keeps at least 0.42 V across it (ss_cold). The wake bench
@@ -345,9 +345,9 @@ settled output, and settle_err is their difference over t_tran (the model_agreem
 =======  ========  ======  =====  ========  =========  ==============  ============  ===========  ==============
 Corner   I_M (uA)  S (uS)  A0     C_K (pF)  tau2 (ns)  I_M/C_K (V/us)  t_model (us)  t_tran (us)  settle_err (%)
 =======  ========  ======  =====  ========  =========  ==============  ============  ===========  ==============
-tt       9.639     94.06   416    2.187     5.323      4.407           0.4629        0.4447       4.083
-ss_cold  6.434     71.55   421.5  2.455     6.909      2.621           0.7357        0.7256       1.393
-ss_hot   9.903     78.41   246.4  2.455     6.071      4.034           0.5709        0.5269       8.35
+tt       9.639     94.06   416    2.187     5.323      4.407           0.4629        0.4447       4.085
+ss_cold  6.434     71.55   421.5  2.455     6.909      2.621           0.7357        0.7256       1.391
+ss_hot   9.903     78.41   246.4  2.455     6.071      4.034           0.5709        0.5269       8.355
 ff_hot   14.82     114.2   272.5  1.936     4.747      7.654           0.2978        0.274        8.682
 =======  ========  ======  =====  ========  =========  ==============  ============  ===========  ==============
 
@@ -395,8 +395,8 @@ under load (doc/failures.rst). The reset test stays in Icarus, which has unknown
      - The stock flow on sky130_fd_sc_hd at 10 MHz, with slow and fast Liberty corners and a
        5% derate, and then slack at each corner with that corner alone loaded.
 
-flow/run.sh takes the sequencer through OpenROAD-flow-scripts on a 60 µm by 60 µm die, in 113 s
-on two cores in the CI run of commit 0d71df2. It gives 55 cells beside the tap and fill cells,
+flow/run.sh takes the sequencer through OpenROAD-flow-scripts on a 60 µm by 60 µm die, in 92 s
+on two cores in the CI run of commit aa14376. It gives 55 cells beside the tap and fill cells,
 with 10 flops, because synthesis merges the synchroniser's second stage with the en_start
 register, which has the same input and reset. The slow Liberty corner is ss at -40 °C and 1.60 V
 and the fast one ff at -40 °C and 1.95 V, the kit's nearest to the supply range. Each is timed
@@ -404,7 +404,7 @@ alone on the final layout with the flow's parasitics and a derate of 0.95 early 
 EN has a 10 ns bound to every reset pin and no removal check, because the flops other than the
 synchroniser's first stage keep their reset value until a clock after EN rises.
 
-.. list-table:: Flow results (the CI run of commit 0d71df2)
+.. list-table:: Flow results (the CI run of commit aa14376)
    :header-rows: 1
 
    * - Figure
@@ -452,8 +452,9 @@ build/gds/, and ``make layout-png`` draws the pictures below with KLayout.
 
 Both pass DRC in the kit's KLayout deck and in Magic's full rules, LVS against their schematics,
 and capacitance-only extraction, each in its own configuration (signoff/altref_amp.toml,
-signoff/altref_div.toml). The areas are the figures lines of those two runs in CI_RUN. The whole buffer is simulated with both blocks extracted, and with
-altref_bias and altref_pd from their schematics.
+signoff/altref_div.toml). The areas are the figures lines of those two runs in the CI run of
+commit aa14376. The whole buffer is simulated with both blocks extracted, and with altref_bias
+and altref_pd from their schematics.
 
 .. image:: altref_amp_layout.png
    :alt: altref_amp layout

@@ -45,7 +45,7 @@ The plot is `make wake`: the wake bench at tt with altref_amp and altref_div ext
 
 ## Results
 
-`.ci/run` on a clean clone of commit 0d71df2 with an empty HOME passed on 2026-12-25 in 452 s:
+`.ci/run` on a clean clone of commit aa14376 with an empty HOME passed on 2026-12-25 in 375 s:
 SIGNOFF PASS for altref_amp and altref_div, and SIGNOFF OPEN for altrefbuffer, whose one open
 item is the planted fault cc_quarter_phase_margin, which the phase margin row does not catch.
 Every row of the specification is met. The analog rows simulate altref_amp and altref_div from
