@@ -33,10 +33,10 @@ iprobe 0 tap dc 0 ac 0
 vpair_gate pair_gate 0 dc 0
 vpair_source pair_source 0 dc 0
 vpair_drain pair_drain 0 dc 0
-xpair pair_drain pair_gate pair_source vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
+xpair pair_drain pair_gate pair_source vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 .control
-save v(vout) v(vref) v(tap) v(inn) v(vdda) v(xamp.tsrc) v(xamp.tail) v(xamp.n1) i(vprobe) i(vsense) @m.xpair.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xpair.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vout) v(vref) v(tap) v(inn) v(vdda) v(xamp.tsrc) v(xamp.tail) v(xamp.n1) v(xamp.nd) i(vprobe) i(vsense) @m.xpair.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xpair.msky130_fd_pr__pfet_01v8_lvt[id]
 op
 let core_ua = i(vsense)*1e6
 let vout_v = v(vout)
@@ -52,6 +52,12 @@ set pair_gate = $&pair_gate_v
 set pair_source = $&pair_source_v
 set pair_drain = $&pair_drain_v
 echo "tail_vsd_v = $&tail_vsd_v"
+let pair_vsd_v = v(xamp.tail) - v(xamp.n1)
+let diode_side_vsd = v(xamp.tail) - v(xamp.nd)
+if diode_side_vsd < pair_vsd_v
+  let pair_vsd_v = diode_side_vsd
+end
+echo "pair_vsd_v = $&pair_vsd_v"
 
 * A dead buffer still gives a loop on the divider, so nothing is measured unless it works.
 if abs(vout_v - 1.2) < 0.018
@@ -99,6 +105,13 @@ if abs(vout_v - 1.2) < 0.018
   let re = real(v(vout)/v(vref))
   let im = imag(v(vout)/v(vref))
   wrdata stb.dat re im
+
+  * first stage alone, at 1 Hz where Cc does not load it
+  alter @vref[acmag] = 0
+  alter @vprobe[acmag] = 1
+  ac lin 1 1 1
+  let first_stage_gain_db = db(v(xamp.n1)/v(inn))
+  echo "first_stage_gain_db = $&first_stage_gain_db"
 else
   echo "operating point is not the working one: no loop figure"
 end

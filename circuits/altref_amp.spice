@@ -1,52 +1,54 @@
 .subckt altref_amp vdda vss inp inn out pgate bias_b amp_b chg chg_b
 
 * tail
-xmt tsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 units, 10 uA
+xmt tsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 units, 6 to 15 uA
 * the series switches are regular vt because an off lvt switch leaks hundreds of nA at ff_hot
-xst tail bias_b tsrc vdda sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ under 10 mV at 10 uA, ss_cold
+xst tail bias_b tsrc vdda sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 5 to 27 mV across it at 6 to 15 uA
 
 * input pair
-* weak inversion at 5 uA a side: gm/Id near 22 /V at tt. l = 0.5 gives W/L = 800 a side within
-* 200 um2 of gate, so the gate capacitance at the divider's tap stays near 0.4 pF. The n-well is
-* on vdda, so the pair stays saturated at fast pmos and 125 C, at a cost of 30 mV of tail
-* headroom at ss_cold.
+* Weak inversion at 0.8 to 1.8 uA a unit, gm/Id 14 to 21 /V. Each side is four 50 um2 units, so
+* the tap sees about 0.42 pF of gate. l = 2 holds the pair's gds near 0.7 uS a side, and the
+* n-well on vdda keeps 0.38 V across the pair at fs_hot_low, where its |VGS| is least.
 * four units a side for a two-dimensional common centroid
-xm1a n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ 200 um2 a side for offset, gm/Id 22 at 5 uA
-xm1b n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ unit of m1
-xm1c n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ unit of m1
-xm1d n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ unit of m1
-xm2a nd inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ 200 um2 a side for offset, gm/Id 22 at 5 uA
-xm2b nd inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ unit of m2
-xm2c nd inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ unit of m2
-xm2d nd inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ unit of m2
+xm1a n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 200 um2 a side for offset, l for gds
+xm1b n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ unit of m1
+xm1c n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ unit of m1
+xm1d n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ unit of m1
+xm2a nd inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 200 um2 a side for offset, l for gds
+xm2b nd inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ unit of m2
+xm2c nd inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ unit of m2
+xm2d nd inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ unit of m2
 
 * mirror load and hold switch
-xm3a nd nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four units a side, 12 um2 a side for offset, l for gain
-xm3b nd nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of m3
-xm3c nd nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of m3
-xm3d nd nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of m3
-xm4a n1 nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of m4, matched to m3
-xm4b n1 nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of m4
-xm4c n1 nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of m4
-xm4d n1 nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit of m4
-xsh n1 amp_b nd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 20 mV at 5 uA, ss_cold
+xm3a nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ lvt holds nd at 0.51 to 0.57 V, 30 um2 a side for offset, l for gds
+xm3b nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m3
+xm3c nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m3
+xm3d nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m3
+xm4a n1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m4, matched to m3
+xm4b n1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m4
+xm4c n1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m4
+xm4d n1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m4
+xsh n1 amp_b nd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off leakage under 0.1 fA at 125 C, 2 to 7 mV when holding
 
 * second stage
-xm6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=96 l=2 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ 16 times a mirror side at 80 uA, the mirror's current density, against systematic offset
-xml lsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=88 l=1 nf=22 ad=12.76 as=13.92 pd=94.38 ps=103 $ 22 units, 110 uA
-xsl out bias_b lsrc vdda sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=10 ad=23.2 as=27.84 pd=162.9 ps=195.5 $ under 30 mV at 110 uA, ss_cold
+xm6 out n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=1 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ lvt at 6 um fingers, 32 to 115 uA with n1 5 to 17 mV below nd; 0.34 pF of gate on n1
+* l = 2 for gds. At fs_hot_low the load sits 0.41 V from vdda against a vdsat of 0.30 V, and its
+* 29 uS there sets the second stage's gain beside the divider's 25 uS.
+xmla lsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ half of the load, 30 to 75 uA
+xmlb lsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ other half, stacked above the first in the layout
+xsl out bias_b lsrc vdda sky130_fd_pr__pfet_01v8 w=320 l=0.25 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.4 $ 5 to 10 mV at 59 to 148 uA
 
 * compensation
-xrz n1 nc vss sky130_fd_pr__res_high_po w=1.41 l=6.5 $ 1.7 kohm, 1.6/gm2 at ss_cold and more elsewhere; more splits the far poles into a complex pair
+xrz n1 nc vss sky130_fd_pr__res_high_po w=1.41 l=6.5 $ 1.7 kohm, 1.2/gm2 at ss_cold and up to 2.5/gm2 at ff_hot; more splits the far poles into a complex pair
 * the generator draws at most 30 um a side, so Cc is four equal units
-xcc1 nc out sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.53 pF unit, 2.1 pF in all: beta*ft of 2.1 to 4 MHz keeps the lowest poles real, I_M/Cc near 4.8 V/us at tt
+xcc1 nc out sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.53 pF unit, 2.1 pF in all: beta*ft of 1.8 to 3.6 MHz keeps the lowest poles real, tail current over Cc 2.9 to 7 V/us
 xcc2 nc out sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit of Cc
 xcc3 nc out sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit of Cc
 xcc4 nc out sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit of Cc
 
 * replica charger
-xmr rsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 20 units, 100 uA
+xmr rsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 20 units, within 8% of the load's current
 xsc rd chg_b rsrc vdda sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ regular vt for leakage
-xmd rd rd vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4 $ 20 mirror units
-xsr nd chg rd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm at 100 uA
+xmd rd rd vss vss sky130_fd_pr__nfet_01v8_lvt w=66 l=1 nf=11 ad=10.44 as=10.44 pd=75.48 ps=75.48 $ 11 of the 12 fingers of m6, so m6 carries the load's current while held
+xsr nd chg rd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ joins the mirror gate to the charger's diode while held, 0.3 nA off at ff_hot
 .ends

@@ -168,3 +168,24 @@ debugger. The wake and sequencer benches now run the sequencer in Verilator, bui
 benches/sequencer_lib.sh through ngspice's vlnggen, which steps the model in ngspice's own
 thread. The wake bench at tt gives the same figures as before (t_wake 0.84271 us, ``signoff
 sim signoff/altrefbuffer.toml wake --corner tt``), and the Icarus reset test is unchanged.
+
+First stage out of saturation when hot
+--------------------------------------
+
+At fs, 1.62 V, 125 °C the pair of four w = 100 um, l = 0.5 um units a side had 78 mV from tail
+to drain, in triode, and the stb bench gave a loop gain of 23 dB. The pair's source follows VREF
+up by its |VGS|, which falls to about 0.34 V with fast PMOS in weak inversion at 125 °C, while the
+drain sat at the regular-vt mirror's VGS of 0.63 to 0.67 V at every corner. Runs with an
+operating-point dump of every amplifier device at that crossing ruled out the other suspects.
+The off hold switch leaked 4e-19 A and the off charger switch 6e-11 A, both far below the pair's
+gds. The second-stage load at l = 1 had a gds of 37 uS and the divider loads VOUT with 25 uS,
+against 13 to 27 uS for M6, so the second stage alone gave about 25 dB.
+
+The mirror, M6 and the charger's diode are now nfet_01v8_lvt, which holds nd at 0.51 to 0.57 V.
+The pair keeps its 200 um2 a side at l = 2 um (one 25 um finger a unit), which lowers its gds to
+0.17 uS a unit, and the load is l = 2 um at twice the width, with its series switch doubled to
+keep its drop near 10 mV. On the schematic at the five corners of signoff/altrefbuffer.toml the
+pair has at least 0.386 V across it (fs_hot_low), the first stage gives 35.7 to 37.1 dB and the
+loop gain is 55.3 to 60.6 dB (stb bench, ``signoff sim`` at each corner). A load of 320 um at
+l = 2 added 2 dB at fs_hot_low but put enough gate on pgate to slow the bias line, and
+release_lead reached 0.11 V at ss_cold against its 0.1 V row, so the load stayed at 200 um.

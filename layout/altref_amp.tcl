@@ -105,15 +105,16 @@ set pairX 0
 set pairY 12
 set pairRows {{dummy m1a m2a m2b m1b dummy} {dummy m2c m1c m1d m2d dummy}}
 set pairTrack {n1 6.4 tail 13.33 nd 20.26}
+set pairPitch 3.43
 set dummyCount 0
 for {set row 0} {$row < 2} {incr row} {
     for {set column 0} {$column < 6} {incr column} {
         set name [lindex $pairRows $row $column]
         if {$name eq "dummy"} {set name pd[incr dummyCount]}
-        fet pfet_01v8_lvt $name [expr {$pairX + $column * 4.3}] [expr {$pairY + $row * 26.66}] 25 0.5 4
+        fet pfet_01v8_lvt $name [expr {$pairX + $column * $pairPitch}] [expr {$pairY + $row * 26.66}] 25 2 1
         set y0 [geo $name y0]
         if {[string match pd* $name]} {
-            rect m1 [expr {[strip $name 0] - 0.115}] [expr {$y0 + 0.305}] [expr {[strip $name 4] + 0.115}] [expr {$y0 + 0.95}]
+            rect m1 [expr {[strip $name 0] - 0.115}] [expr {$y0 + 0.305}] [expr {[strip $name [geo $name nf]] + 0.115}] [expr {$y0 + 0.95}]
             continue
         }
         set drain [expr {[string match m1* $name] ? "n1" : "nd"}]
@@ -123,7 +124,7 @@ for {set row 0} {$row < 2} {incr row} {
         contact $name source [expr {$y0 + [dict get $pairTrack tail]}]
     }
 }
-set pairRight [expr {$pairX + 6 * 4.3}]
+set pairRight [expr {$pairX + 6 * $pairPitch}]
 set pairTop [expr {$pairY + 2 * 26.66}]
 
 # pair rails
@@ -170,12 +171,14 @@ set mirrorX 2.61
 set mirrorY 2
 set mirrorRows {{dummy m3a m4a m4b m3b dummy} {dummy m4c m3c m3d m4d dummy}}
 set mirrorTrack {gate 0.465 nd 0.945 vss 1.535 n1 2.125}
+set mirrorPitch 4.43
+set mirrorRow 4.07
 set dummyCount 0
 for {set row 0} {$row < 2} {incr row} {
     for {set column 0} {$column < 6} {incr column} {
         set name [lindex $mirrorRows $row $column]
         if {$name eq "dummy"} {set name nd[incr dummyCount]}
-        fet nfet_01v8 $name [expr {$mirrorX + $column * 3.43}] [expr {$mirrorY + $row * 3.07}] 1.5 2 1
+        fet nfet_01v8_lvt $name [expr {$mirrorX + $column * $mirrorPitch}] [expr {$mirrorY + $row * $mirrorRow}] 2.5 3 1
         set y0 [geo $name y0]
         if {[string match nd* $name]} {
             rect m1 [expr {[strip $name 1] - 0.3}] [expr {$y0 + 0.395}] [expr {[strip $name 1] + 0.115}] [expr {$y0 + 0.9}]
@@ -188,16 +191,23 @@ for {set row 0} {$row < 2} {incr row} {
         contact $name source [expr {$y0 + [dict get $mirrorTrack vss]}]
     }
 }
-set mirrorRight [expr {$mirrorX + 6 * 3.43}]
+set mirrorRight [expr {$mirrorX + 6 * $mirrorPitch}]
 set vssX [expr {$mirrorX - 1.1}]
+
+# columns east of the mirror
+set holdX [expr {$mirrorRight + 0.81}]
+set stageX [expr {$holdX + 6.0}]
+set vssEastX [expr {$stageX + 14.3}]
+set ccX [expr {$stageX + 3.0}]
+set outX [expr {$ccX + 39.0}]
 
 # mirror rails, nd to the left and n1 to the right
 foreach x [list $mirrorX $mirrorRight] {
-    vwire m1 $x [expr {$mirrorY + 0.3}] [expr {$mirrorY + 6.14 - 0.3}] 0.29
-    vwire mcon $x [expr {$mirrorY + 0.3}] [expr {$mirrorY + 6.14 - 0.3}] 0.17
+    vwire m1 $x [expr {$mirrorY + 0.3}] [expr {$mirrorY + 2 * $mirrorRow - 0.3}] 0.29
+    vwire mcon $x [expr {$mirrorY + 0.3}] [expr {$mirrorY + 2 * $mirrorRow - 0.3}] 0.17
 }
 foreach row {0 1} {
-    set y0 [expr {$mirrorY + $row * 3.07}]
+    set y0 [expr {$mirrorY + $row * $mirrorRow}]
     set gateY [expr {$y0 + [dict get $mirrorTrack gate]}]
     set ndY [expr {$y0 + [dict get $mirrorTrack nd]}]
     set vssY [expr {$y0 + [dict get $mirrorTrack vss]}]
@@ -210,15 +220,15 @@ foreach row {0 1} {
     via1 $mirrorX $vssY
     via1 $mirrorRight $vssY
     via2 $vssX $vssY
-    hwire m2 [expr {$mirrorX + 0.8}] [expr {$n1X + 0.3}] $n1Y 0.32
+    hwire m2 [expr {$mirrorX + 0.8}] [expr {$stageX + 1.4}] $n1Y 0.32
     via2 $n1X $n1Y
 }
 vwire m3 $ndX [expr {$mirrorY + 0.2}] [expr {$pairY + 26.66 + [dict get $pairTrack nd] + 0.3}] 0.6
 vwire m3 $n1X [expr {$mirrorY + 1.9}] [expr {$pairY + 26.66 + [dict get $pairTrack n1] + 0.3}] 0.6
-vwire m3 $vssX [expr {$mirrorY + 1.2}] [expr {$mirrorY + 4.9}] 0.6
+vwire m3 $vssX [expr {$mirrorY + 1.2}] [expr {$mirrorY + $mirrorRow + 1.835}] 0.6
 
 # hold switch beside the mirror, between nd and n1
-fet nfet_01v8 xsh 24.0 $mirrorY 4 0.15 1
+fet nfet_01v8 xsh $holdX $mirrorY 4 0.15 1
 set mirrorN1 [expr {$mirrorY + [dict get $mirrorTrack n1]}]
 set mirrorNd [expr {$mirrorY + [dict get $mirrorTrack nd]}]
 set mirrorVss [expr {$mirrorY + [dict get $mirrorTrack vss]}]
@@ -227,7 +237,7 @@ hwire m2 [expr {$mirrorRight - 0.8}] [expr {[strip xsh 1] + 0.16}] $mirrorNd 0.3
 contact xsh source $mirrorNd
 hwire m2 $mirrorRight [expr {[tie xsh right] + 0.16}] $mirrorVss 0.32
 via1 [tie xsh right] $mirrorVss
-set ampX 28.0
+set ampX [expr {$holdX + 4.0}]
 set holdGate [gate xsh bottom]
 gate xsh top 0
 hwire m2 [strip xsh 0] [expr {$ampX + 0.3}] $holdGate 0.32
@@ -235,11 +245,11 @@ via2 $ampX $holdGate
 
 # charger diode and its switch to nd
 set chgX -7.5
-set chgbX 30.0
-set rdX 29.0
+set chgbX [expr {$holdX + 6.0}]
+set rdX [expr {$holdX + 5.0}]
 set bottomEdge -26.0
 fet nfet_01v8 xsr -6.5 -10 4 0.15 1
-fet nfet_01v8 xmd -4 -10 6 2 20
+fet nfet_01v8_lvt xmd -4 -10 6 1 11
 set rdY -8.6
 set ndLow -6.5
 set vssLow -5.0
@@ -248,7 +258,7 @@ contact xmd source $vssLow
 set diodeGate [gate xmd bottom]
 rect m2 -3.9 [expr {$diodeGate - 0.16}] -3.5 [expr {$rdY + 0.16}]
 hwire m2 -3.9 [strip xmd 1] $diodeGate 0.32
-hwire m2 [expr {[strip xsr 0] - 0.16}] [expr {[strip xmd 20] + 0.16}] $rdY 0.32
+hwire m2 [expr {[strip xsr 0] - 0.16}] [expr {$rdX + 0.3}] $rdY 0.32
 contact xsr source $rdY
 via2 $rdX $rdY
 contact xsr drain $ndLow
@@ -260,7 +270,7 @@ gate xsr top 0
 hwire m2 [expr {$chgX - 0.3}] [strip xsr 1] $chargeGate 0.32
 via2 $chgX $chargeGate
 vwire m3 $chgX $bottomEdge [expr {$chargeGate + 0.2}] 0.6
-hwire m2 [expr {[tie xsr right] - 0.16}] 44.6 $vssLow 0.32
+hwire m2 [expr {[tie xsr right] - 0.16}] [expr {$vssEastX + 0.3}] $vssLow 0.32
 via1 [tie xsr right] $vssLow
 via1 [tie xmd left] $vssLow
 via1 [tie xmd right] $vssLow
@@ -271,7 +281,7 @@ vwire m3 $vssX $bottomEdge [expr {$mirrorY + 4.9}] 0.6
 set vddaLeftX -10.5
 set pgateLeftX -9.0
 fet pfet_01v8_lvt xmr -4 -18 4 1 20
-fet pfet_01v8 xsc 24.8 -25 12 0.25 2
+fet pfet_01v8 xsc [expr {$holdX + 0.8}] -25 12 0.25 2
 set rsrcY -16.3
 set vddaLow -14.0
 contact xmr drain $rsrcY
@@ -300,8 +310,7 @@ vwire m3 $chgbX $bottomEdge [expr {[geo xsc y0] + [geo xsc height] - 0.265}] 0.6
 vwire m3 $ampX $bottomEdge [expr {$holdGate + 0.2}] 0.6
 
 # second stage
-set outX 71.5
-fet nfet_01v8 xm6 30.0 0 6 2 16
+fet nfet_01v8_lvt xm6 $stageX 0 6 1 12
 set outLow 2.0
 set vssHigh 5.6
 contact xm6 drain $outLow
@@ -311,15 +320,15 @@ via2 $outX $outLow
 hwire m2 [expr {[tie xm6 left] - 0.16}] [expr {[tie xm6 right] + 0.16}] $vssHigh 0.32
 via1 [tie xm6 left] $vssHigh
 via1 [tie xm6 right] $vssHigh
-via2 44.3 $vssHigh
-via2 44.3 $vssLow
-vwire m3 44.3 [expr {$vssLow - 0.2}] [expr {$vssHigh + 0.2}] 0.6
+via2 $vssEastX $vssHigh
+via2 $vssEastX $vssLow
+vwire m3 $vssEastX [expr {$vssLow - 0.2}] [expr {$vssHigh + 0.2}] 0.6
 set stageGate [gate xm6 top]
-rect m2 [expr {$n1X - 0.3}] [expr {$stageGate - 0.16}] [strip xm6 1] [expr {$mirrorY + 3.07 + [dict get $mirrorTrack n1] + 0.16}]
+rect m2 [expr {$stageX + 0.4}] [expr {$stageGate - 0.16}] [expr {$stageX + 1.4}] [expr {$mirrorY + $mirrorRow + [dict get $mirrorTrack n1] + 0.16}]
 
 # nulling resistor from n1 to nc
-place res_high_po_1p41 xrz 30.0 17.32 l 6.5 guard 0
-set rzX 30.705
+place res_high_po_1p41 xrz $stageX 17.32 l 6.5 guard 0
+set rzX [expr {$stageX + 0.705}]
 set n1Low [expr {$pairY + [dict get $pairTrack n1]}]
 hwire m2 [expr {$pairRight + 2.4}] [expr {$rzX + 0.16}] $n1Low 0.6
 via1 $rzX $n1Low
@@ -327,10 +336,9 @@ set ncY 26.9
 via1 $rzX $ncY
 via2 $rzX $ncY
 via3 $rzX $ncY
-hwire m4 $rzX 34.0 $ncY 0.6
+hwire m4 $rzX [expr {$ccX + 1.0}] $ncY 0.6
 
 # Cc as a 2 x 2 array, top plates (m4) on nc and bottom plates (m3) on out
-set ccX 33.0
 set ccY 12.0
 foreach {unit column row} {xcc1 0 0 xcc2 1 0 xcc3 0 1 xcc4 1 1} {
     place cap_mim_m3_1 $unit [expr {$ccX + $column * 18.86}] [expr {$ccY + $row * 17.4}] w 16 l 16
@@ -344,31 +352,39 @@ foreach column {0 1} {
 }
 rect m4 [expr {$ccX + 0.4}] [expr {$ccY + 34.2}] [expr {$ccX + 18.86 + 16.0}] [expr {$ccY + 35.0}]
 
-# load and its switch
-set biasRightX 72.5
-set vddaMidX 31.0
-set pgateMidX 32.0
-fet pfet_01v8_lvt xml 33.0 49.0 4 1 22
-fet pfet_01v8 xsl 64.4 48.0 16 0.25 10
-set lsrcY 50.8
-set vddaHigh 52.9
-set outHigh 60.0
-contact xml drain $lsrcY
-contact xml source $vddaHigh
-contact xsl source $lsrcY
+# load in two stacked halves, and its switch
+set biasRightX [expr {$outX + 1.0}]
+set vddaMidX [expr {$ccX - 2.0}]
+set pgateMidX [expr {$ccX - 1.0}]
+set loadY 48.5
+fet pfet_01v8_lvt xmla $ccX $loadY 10 2 10
+fet pfet_01v8_lvt xmlb $ccX [expr {$loadY + [geo xmla height]}] 10 2 10
+fet pfet_01v8 xsl [expr {$ccX + 26.0}] 48.0 16 0.25 20
+set outHigh 57.0
 contact xsl drain $outHigh
-hwire m2 [strip xml 0] [expr {[strip xsl 10] + 0.16}] $lsrcY 0.32
-hwire m2 [expr {$vddaMidX - 0.3}] [expr {[tie xsl left] + 0.16}] $vddaHigh 0.32
-via1 [tie xml left] $vddaHigh
-via1 [tie xml right] $vddaHigh
-via1 [tie xsl left] $vddaHigh
-via2 $vddaMidX $vddaHigh
 hwire m2 [strip xsl 0] [expr {$outX + 0.3}] $outHigh 0.4
 via2 $outX $outHigh
 vwire m3 $outX $outLow [expr {$outHigh + 0.2}] 0.6
-set loadGate [gate xml top]
-hwire m2 [expr {$pgateMidX - 0.2}] [strip xml 1] $loadGate 0.32
-via2 $pgateMidX $loadGate
+set loadGates {}
+foreach {half lsrcY vddaY side} [list xmla 50.5 53.5 top xmlb 62.5 65.5 bottom] {
+    contact $half drain $lsrcY
+    contact $half source $vddaY
+    contact xsl source $lsrcY
+    hwire m2 [strip $half 0] [expr {[strip xsl [geo xsl nf]] + 0.16}] $lsrcY 0.32
+    hwire m2 [expr {$vddaMidX - 0.3}] [expr {[tie xsl left] + 0.16}] $vddaY 0.32
+    via1 [tie $half left] $vddaY
+    via1 [tie $half right] $vddaY
+    via1 [tie xsl left] $vddaY
+    via2 $vddaMidX $vddaY
+    set y [gate $half $side]
+    hwire m2 [expr {$pgateMidX - 0.2}] [strip $half 1] $y 0.32
+    via2 $pgateMidX $y
+    lappend loadGates $y
+}
+set vddaHigh 53.5
+set loadGate [lindex $loadGates 0]
+vwire m3 $vddaMidX 53.3 65.7 0.6
+vwire m3 $pgateMidX [expr {$loadGate - 0.2}] [expr {[lindex $loadGates 1] + 0.2}] 0.6
 foreach side {bottom top} {
     set y [gate xsl $side]
     hwire m2 [strip xsl 0] [expr {$biasRightX + 0.3}] $y 0.32
@@ -447,7 +463,7 @@ netlabel tail m3 $tailX 50
 netlabel n1 m3 $n1X 30
 netlabel nd m3 $ndX 30
 netlabel nc m4 32.0 $ncY
-netlabel lsrc m2 63.2 $lsrcY
+netlabel lsrc m2 [expr {[tie xsl left] - 0.8}] 50.5
 netlabel rsrc m2 23.6 $rsrcY
 netlabel rd m3 $rdX -15
 
