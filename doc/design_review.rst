@@ -2,11 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, a second reading of the plan followed the
-first transistor-level cut, and that cut was then reviewed in its own right. Each case that held
-is listed below with the fix and the bench, row or test that covers it. Figures are from the
-schematic, except in the review of the drawn core, which compares the extracted amplifier and
-divider with their schematics. Rows that name a bench are judged at tt, ss_cold, ss_hot and ff_hot
-by ``signoff run signoff/altrefbuffer.toml``.
+first transistor-level cut, and that cut was then reviewed in its own right, as was the drawn
+core. Each case that held is listed below with the fix and the bench, row or test that covers
+it. Figures in the first three tables are from the schematic of their day. Rows that name a
+bench are judged at tt, ss_cold, ss_hot, ff_hot and fs_hot_low by ``signoff run
+signoff/altrefbuffer.toml``, with every analog block simulated from its extraction.
 
 First review of the plan
 ------------------------
@@ -30,7 +30,9 @@ First review of the plan
    * - 2
      - The second-pole estimate dropped C1, so f2 was 40 MHz and not 50 MHz.
      - serious
-     - full pole-splitting formula, C1 from the sized devices
+     - no hand formula is relied on: the stb bench fits the closed-loop poles. C1 is about
+       0.45 pF, chiefly the 0.34 pF gate of M6, and the far closed-loop pole lies at 15 to
+       21 MHz (doc/stb_poles.log)
      - damping and phase_margin rows (stb)
    * - 3
      - Damping read from VREF's closed-loop response includes the pole of the 10 kΩ source with
@@ -68,19 +70,21 @@ First review of the plan
      - serious
      - a project row on model.t_model_us (1.0 us from release to 0.1%), and the model-moving
        fault is the core resistor at four times its length
-     - not built yet (model and fault_core_resistor in signoff/pending)
+     - row model_settle_time and fault ``core_resistor``, which now patches
+       layout/altref_bias.tcl
    * - 9
      - A fault patched into a drawn block's netlist never reaches simulation.
      - serious
      - faults in drawn blocks go into their layout scripts
      - faults ``cc_quarter_damping``, ``cc_quarter_phase_margin`` and ``charger_off`` patch
-       layout/altref_amp.tcl, ``div_unit_crossed`` patches layout/altref_div.tcl, each rebuilt
-       with ``make layout``
+       layout/altref_amp.tcl, ``div_unit_crossed`` patches layout/altref_div.tcl and
+       ``core_resistor`` layout/altref_bias.tcl, each rebuilt with ``make layout``
    * - 10
      - The divider's current comes out of the second-stage load, which starves M6 while
        slewing at ss_cold.
      - serious
-     - load of 110 uA
+     - a second-stage load of 59 to 148 uA over the corners (90 uA at tt), so M6 keeps at
+       least 29 uA beside the divider's 30 uA
      - wake_overshoot row
    * - 11
      - An AC operating point in the zero-current state reads a high PSRR for a dead buffer.
@@ -102,7 +106,7 @@ First review of the plan
      - READY rises with VDDA absent.
      - minor
      - READY reports the sequence, not VDDA
-     - not built yet (datasheet in signoff/pending)
+     - datasheet, pin table
    * - 15
      - The CI budget left out the fault reruns.
      - minor
@@ -129,8 +133,9 @@ Second reading of the plan
        0.10 V with the charger. The release lead of the wake bench was 0.14 V at tt and 0.19 V
        at ss_cold without the charger, and 0.024 V and 0.044 V with it.
      - serious (model agreement)
-     - a replica charger of 20 tail units into a 20-unit diode at the mirror's current density
-       drives the held node between en_bias and en_amp
+     - a replica charger drives the held node between en_bias and en_amp: 20 units copying
+       the second-stage load's current into a diode of 11 of M6's 12 fingers, so that M6
+       carries the load's current at release
      - project row release_lead (wake bench, every corner, within ±0.1 V), fault
        ``charger_off``; the model_agreement row once the model exists
 
@@ -159,7 +164,8 @@ and ff_hot, unless the row says otherwise.
        centroid; gm/Id 22.3 /V at tt (18.3 to 25.5 over the corners), unity-gain frequency 2.1
        to 4.0 MHz. Loop gain fell to 41.8 to 46.4 dB, and psrr_10k and output_error lost
        margin without a row lost (doc/failures.rst, "Input pair in weak inversion costs loop
-       gain").
+       gain"). That short pair later lost its saturation hot at low supply (finding 25 below),
+       and the pair is now one 25 um finger at l = 2 um a unit, at gm/Id of 14 to 21 /V.
      - stb bench figures pair_gm_over_id and tail_vsd_v at every corner; rows phase_margin,
        damping, psrr_10k, output_error
    * - 2
@@ -193,8 +199,12 @@ and ff_hot, unless the row says otherwise.
        missing; magic and signoff, which no Debian package serves, fail with their names
      - .ci/run
 
-Review of the drawn core
-------------------------
+Extraction of the first drawn core
+----------------------------------
+
+This section describes the amplifier as first drawn, with the w = 100 um, l = 0.5 um pair and
+regular-vt mirror. The amplifier has since been resized and redrawn (finding 25 in the next
+section), so its node capacitances differ today. The findings on method (3 and 4) still hold.
 
 altref_amp and altref_div were read from their capacitance-only extraction, the netlists that
 ``signoff run signoff/altref_amp.toml`` and ``signoff run signoff/altref_div.toml`` write under

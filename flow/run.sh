@@ -80,6 +80,17 @@ done
 violations=$(sed -n 's/.*DRT-0199\].*Number of violations = \([0-9]*\)\..*/\1/p' "$logs/5_2_route.log" | tail -n 1)
 [ -n "$violations" ] || fail "the detailed-route log has no violation count"
 
+# VDDD power at the 100 ns clock, from the flow's own report at its default switching activity
+power_report=$work/reports/sky130hd/altref_seq/base/6_finish.rpt
+[ -s "$power_report" ] || fail "no final report with power"
+for corner in slow fast; do
+    power=$(awk -v corner="$corner" '/^Corner:/ { here = ($2 == corner) }
+        here && /^Total/ { printf "%.3f", $5 * 1e6; exit }' "$power_report")
+    [ -n "$power" ] || fail "no total power at the $corner corner in $power_report"
+    figures="$figures
+vddd_power_${corner}_uw = $power"
+done
+
 cells=$(grep -c '^ *sky130_fd_sc_hd__' "$results/6_final.v") || fail "no cells in 6_final.v"
 die=$(awk '/^UNITS DISTANCE MICRONS/ { unit = $4 }
     /^DIEAREA/ { printf "%g x %g um", ($7 - $3) / unit, ($8 - $4) / unit }' "$results/6_final.def")
