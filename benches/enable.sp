@@ -1,5 +1,10 @@
 altrefbuffer supply current and untrimmed output error
 
+* leaf blocks for a configuration that lists only one of them; a listed cell replaces its copy
+.include $ROOT/circuits/altref_pd.spice
+.include $ROOT/circuits/altref_bias.spice
+.include $ROOT/circuits/altref_amp.spice
+.include $ROOT/circuits/altref_div.spice
 .include $ROOT/build/altref_top.spice
 
 * supplies with 10 kHz ripple on vdda

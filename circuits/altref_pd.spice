@@ -2,7 +2,7 @@
 
 * start and start_b
 xm1 start_b en_start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.5 for low leakage at ff_hot
-xm2 start_b en_start vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=0.15 pfet leaks 0.2 uA/um at ff_hot
+xm2 start_b en_start vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=0.5 because at l=0.15 a pfet leaks 0.27 uA/um at ff_hot
 xm3 start start_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xm1
 xm4 start start_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for mobility
 
@@ -31,16 +31,5 @@ xm18 ngate start_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.2
 
 * output discharge
 xm19 vout amp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ under 450 ohm at ss_hot holds 110 uA below 50 mV
-
-* wire loads
-cw_start start vss 5f
-cw_start_b start_b vss 5f
-cw_bias_b bias_b vss 5f
-cw_amp_b amp_b vss 5f
-cw_chg chg vss 5f
-cw_chg_b chg_b vss 5f
-cw_pgate pgate vss 2f
-cw_ngate ngate vss 2f
-cw_vout vout vss 2f
 
 .ends

@@ -168,3 +168,12 @@ debugger. The wake and sequencer benches now run the sequencer in Verilator, bui
 benches/sequencer_lib.sh through ngspice's vlnggen, which steps the model in ngspice's own
 thread. The wake bench at tt gives the same figures as before (t_wake 0.84271 us, ``signoff
 sim signoff/altrefbuffer.toml wake --corner tt``), and the Icarus reset test is unchanged.
+
+Ring straps of the power-down switches without metal1 enclosure
+---------------------------------------------------------------
+
+The first DRC of altref_pd found 28 errors of met1.4 (metal1 enclosure of mcon, 0.03 um) on the
+straps over the guard-ring edges. Each strap's metal1 ended exactly where its mcon strip ended
+on the side away from the rail, and in rings whose strip length is a whole number of contact
+pitches the last contact lay flush with that end. The metal1 now runs 0.06 um past the mcon strip
+at both ends, and ``signoff run signoff/altref_pd.toml`` passes with no DRC error.

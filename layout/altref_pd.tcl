@@ -1,0 +1,258 @@
+drc off
+snap internal
+load altref_pd
+
+proc num {value} {
+    return [format %.3f $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [num $x1]um [num $y1]um [num $x2]um [num $y2]um
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+proc via1 {x y} {
+    foreach layer {m1 m2} {rect $layer [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]}
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    foreach layer {m2 m3} {rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]}
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+proc netlabel {net layer x y} {
+    box values [num $x]um [num $y]um [num $x]um [num $y]um
+    label $net c $layer
+}
+
+proc place {device name x y args} {
+    box values [num $x]um [num $y]um [num $x]um [num $y]um
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+}
+
+# kit transistor in its own guard ring, ring corner at x0 y0
+# The generator spaces fingers at 0.48 um when l is under 0.19 um, so that their gate contacts
+# fit, and at l + 0.29 above that.
+proc fet {device name x0 y0 w l nf} {
+    global geometry
+    place $device $name $x0 $y0 w $w l $l nf $nf guard 1
+    set bottom [expr {[string match p* $device] ? 0.83 : 0.785}]
+    set pitch [expr {max($l + 0.29, 0.48)}]
+    set geometry($name) [dict create x0 $x0 y0 $y0 pitch $pitch nf $nf bottom $bottom \
+        height [expr {$w + 2 * $bottom}] width [expr {1.14 + $nf * $pitch}] \
+        pad [expr {max($l - 0.04, 0.29)}]]
+}
+
+proc geo {name key} {
+    global geometry
+    return [dict get $geometry($name) $key]
+}
+
+proc strip {name k} {
+    return [expr {[geo $name x0] + 0.57 + $k * [geo $name pitch]}]
+}
+
+proc middle {name} {
+    return [expr {[geo $name y0] + [geo $name height] / 2.0}]
+}
+
+# gate bar along the bottom or top pads, with a via on each finger
+proc gate {name side} {
+    set y [expr {[geo $name y0] + ($side eq "bottom" ? 0.465 : [geo $name height] - 0.465)}]
+    set half [expr {[geo $name pitch] / 2.0}]
+    set x1 [expr {[strip $name 0] + $half - [geo $name pad] / 2.0}]
+    set x2 [expr {[strip $name [geo $name nf]] - $half + [geo $name pad] / 2.0}]
+    hwire m1 $x1 $x2 $y 0.32
+    for {set k 0} {$k < [geo $name nf]} {incr k} {via1 [expr {[strip $name $k] + $half}] $y}
+    hwire m2 [expr {[strip $name 0] + $half - 0.16}] [expr {[strip $name [geo $name nf]] - $half + 0.16}] $y 0.32
+    return $y
+}
+
+# ring edges strapped in metal down or up to a supply rail
+proc ties {name rail} {
+    set y0 [geo $name y0]
+    set y1 [expr {$y0 + [geo $name height]}]
+    foreach x [list [geo $name x0] [expr {[geo $name x0] + [geo $name width]}]] {
+        vwire mcon $x [expr {$y0 + 0.3}] [expr {$y1 - 0.3}] 0.17
+        vwire m1 $x [expr {min($rail, $y0 + 0.24)}] [expr {max($rail, $y1 - 0.24)}] 0.29
+    }
+}
+
+# outer source strip joined to the left ring edge
+proc source_tie {name} {
+    set bottom [expr {[geo $name y0] + [geo $name bottom]}]
+    set top [expr {[geo $name y0] + [geo $name height] - [geo $name bottom]}]
+    rect m1 [expr {[geo $name x0] - 0.145}] $bottom [expr {[strip $name 0] + 0.115}] $top
+}
+
+# m3 riser from a point on m2 to a track, or on to a block edge
+proc riser {x y1 y2} {
+    via2 $x $y1
+    vwire m3 $x [expr {min($y1, $y2) - 0.2}] [expr {max($y1, $y2) + 0.2}] 0.4
+}
+
+proc to_track {x y net} {
+    global track
+    riser $x $y [dict get $track $net]
+    via2 $x [dict get $track $net]
+}
+
+proc drain_stub {name x} {
+    set y [middle $name]
+    via1 [strip $name 1] $y
+    hwire m2 [expr {min($x, [strip $name 1]) - 0.2}] [expr {max($x, [strip $name 1]) + 0.2}] $y 0.32
+    return $y
+}
+
+# floor plan
+set columnPitch 5.0
+set nmosY 0
+set pmosY 13.6
+set vssRail -1.1
+set vddaRail 20.5
+set trackNets {en_start en_bias en_amp start_b start bias_b amp_b chg_b chg}
+set track {}
+set i 0
+foreach net $trackNets {
+    dict set track $net [expr {5.0 + 0.9 * $i}]
+    incr i
+}
+set leftEdge -3.0
+set rightEdge [expr {10 * $columnPitch}]
+set bottomEdge -2.0
+set topEdge 21.4
+
+# nmos row, gates on top: column, name, width, gate, drain
+# drain "" is wired by hand below
+set nmosRow {
+    0 xm1 1 en_start start_b
+    1 xm3 1 start_b start
+    2 xm18 1 start_b ""
+    3 xm5 1 en_bias bias_b
+    4 xm7 1 en_amp amp_b
+    5 xm13 1 bias_b chg
+    6 xm14 1 en_amp chg
+    7 xm9 2 en_bias chg_b
+    8 xm10 2 amp_b ""
+}
+foreach {column name w gateNet drainNet} $nmosRow {
+    set x0 [expr {$column * $columnPitch}]
+    fet nfet_01v8 $name $x0 $nmosY $w 0.5 1
+    ties $name $vssRail
+    if {$name ne "xm9"} {source_tie $name}
+    to_track [expr {[strip $name 0] + [geo $name pitch] / 2.0}] [gate $name top] $gateNet
+    if {$drainNet ne ""} {
+        set x [expr {$x0 + [geo $name width] + 0.7}]
+        to_track $x [drain_stub $name $x] $drainNet
+    }
+}
+
+# pmos row, gates on the bottom: column, name, width, gate, drain
+set pmosRow {
+    0 xm2 2 en_start start_b
+    1 xm4 2 start_b start
+    2 xm17 2 start ""
+    3 xm6 2 en_bias bias_b
+    4 xm8 2 en_amp amp_b
+    5 xm16 4 bias_b chg
+    6 xm15 4 en_amp ""
+    7 xm11 2 en_bias chg_b
+    8 xm12 2 amp_b chg_b
+}
+foreach {column name w gateNet drainNet} $pmosRow {
+    set x0 [expr {$column * $columnPitch}]
+    fet pfet_01v8 $name $x0 $pmosY $w 0.5 1
+    ties $name $vddaRail
+    if {$name ne "xm16"} {source_tie $name}
+    set gateY [gate $name bottom]
+    set x [expr {$x0 + [geo $name width] + 1.5}]
+    hwire m2 [strip $name 0] [expr {$x + 0.2}] $gateY 0.32
+    to_track $x $gateY $gateNet
+    if {$drainNet ne ""} {
+        set x [expr {$x0 - 0.8}]
+        to_track $x [drain_stub $name $x] $drainNet
+    }
+}
+
+# series pairs joined on m2, clear of the drain stubs
+set chgN [expr {$nmosY + 1.2}]
+via1 [strip xm9 0] $chgN
+via1 [strip xm10 1] $chgN
+hwire m2 [strip xm9 0] [strip xm10 1] $chgN 0.32
+set chgP [expr {$pmosY + 4.4}]
+via1 [strip xm16 0] $chgP
+via1 [strip xm15 1] $chgP
+hwire m2 [strip xm16 0] [strip xm15 1] $chgP 0.32
+
+# gate line parks out to the top and bottom edges
+set pgateX [expr {[geo xm17 x0] - 0.8}]
+riser $pgateX [drain_stub xm17 $pgateX] $topEdge
+set ngateX [expr {[geo xm18 x0] + [geo xm18 width] + 0.7}]
+riser $ngateX [drain_stub xm18 $ngateX] $bottomEdge
+
+# Output discharge. Its two gate fingers contact on opposite sides, so both bars are joined
+# on m3. Both sources meet the ring straps along their whole length, and the drain leaves on
+# a strap 1 um wide, for the 110 uA that it sinks.
+set dischargeX [expr {9 * $columnPitch}]
+fet nfet_01v8 xm19 $dischargeX $nmosY 2 0.15 2
+ties xm19 $vssRail
+set bottom [expr {$nmosY + [geo xm19 bottom]}]
+set top [expr {$nmosY + [geo xm19 height] - [geo xm19 bottom]}]
+set right [expr {$dischargeX + [geo xm19 width]}]
+rect m1 [expr {$dischargeX - 0.6}] $vssRail [expr {$dischargeX + 0.145}] $top
+rect m1 [expr {$dischargeX - 0.145}] $bottom [expr {[strip xm19 0] + 0.115}] $top
+rect m1 [expr {[strip xm19 2] - 0.115}] $bottom [expr {$right + 0.145}] $top
+rect m1 [expr {$right - 0.145}] $vssRail [expr {$right + 0.6}] $top
+set drainX [strip xm19 1]
+for {set y [expr {$bottom + 0.315}]} {$y < $top} {set y [expr {$y + 0.5}]} {via1 $drainX $y}
+rect m2 [expr {$drainX - 0.16}] [expr {$bottom + 0.155}] [expr {$drainX + 0.16}] [expr {$top - 0.025}]
+set voutY [middle xm19]
+hwire m2 [expr {$drainX - 0.16}] $rightEdge $voutY 1.0
+set dischargeGateX [expr {$dischargeX - 0.8}]
+foreach side {bottom top} {
+    set y [gate xm19 $side]
+    hwire m2 [expr {$dischargeGateX - 0.2}] [strip xm19 1] $y 0.32
+    via2 $dischargeGateX $y
+}
+riser $dischargeGateX [expr {$nmosY + 0.465}] [dict get $track amp_b]
+via2 $dischargeGateX [dict get $track amp_b]
+
+# rails and tracks
+hwire m1 $leftEdge $rightEdge $vssRail 1.0
+hwire m1 $leftEdge $rightEdge $vddaRail 1.0
+dict for {net y} $track {
+    hwire m2 $leftEdge [expr {$dischargeGateX + 0.2}] $y 0.4
+}
+
+# ports
+pin vss m1 $leftEdge [expr {$vssRail - 0.5}] [expr {$leftEdge + 1}] [expr {$vssRail + 0.5}]
+pin vdda m1 $leftEdge [expr {$vddaRail - 0.5}] [expr {$leftEdge + 1}] [expr {$vddaRail + 0.5}]
+dict for {net y} $track {
+    pin $net m2 $leftEdge [expr {$y - 0.2}] [expr {$leftEdge + 1}] [expr {$y + 0.2}]
+}
+pin pgate m3 [expr {$pgateX - 0.2}] [expr {$topEdge - 1}] [expr {$pgateX + 0.2}] $topEdge
+pin ngate m3 [expr {$ngateX - 0.2}] $bottomEdge [expr {$ngateX + 0.2}] [expr {$bottomEdge + 1}]
+pin vout m2 [expr {$rightEdge - 1}] [expr {$voutY - 0.5}] $rightEdge [expr {$voutY + 0.5}]
+
+# inner nets labelled, so that probes still find them when a layout fault breaks LVS
+netlabel chg_n m2 [expr {[strip xm9 0] + 2.0}] $chgN
+netlabel chg_p m2 [expr {[strip xm16 0] + 2.0}] $chgP
+
+select top cell
+gds write altref_pd.gds
+quit -noprompt
