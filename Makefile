@@ -121,8 +121,10 @@ stb-poles: build
 	} > doc/stb_poles.log
 
 # crossings of the corners outside CI, recorded with their misses in doc/crossings.log
+# CROSSINGS="fs_hot_low tt_cold_1v62" runs only those, and records them in build/crossings
+CROSSINGS ?=
 crossings: build
-	python3 corners/crossings.py
+	python3 corners/crossings.py $(CROSSINGS)
 
 # datasheet plots from the sign-off run's folder, and the layout pictures
 # DATASHEET_RUN may also list several signoff sim folders, each bench taken from the first that ran it
