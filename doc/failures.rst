@@ -189,3 +189,12 @@ pair has at least 0.386 V across it (fs_hot_low), the first stage gives 35.7 to 
 loop gain is 55.3 to 60.6 dB (stb bench, ``signoff sim`` at each corner). A load of 320 um at
 l = 2 added 2 dB at fs_hot_low but put enough gate on pgate to slow the bias line, and
 release_lead reached 0.11 V at ss_cold against its 0.1 V row, so the load stayed at 200 um.
+
+Ring straps of the power-down switches without metal1 enclosure
+---------------------------------------------------------------
+
+The first DRC of altref_pd found 28 errors of met1.4 (metal1 enclosure of mcon, 0.03 um) on the
+straps over the guard-ring edges. Each strap's metal1 ended exactly where its mcon strip ended
+on the side away from the rail, and in rings whose strip length is a whole number of contact
+pitches the last contact lay flush with that end. The metal1 now runs 0.06 um past the mcon strip
+at both ends, and ``signoff run signoff/altref_pd.toml`` passes with no DRC error.
