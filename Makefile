@@ -121,7 +121,8 @@ stb-poles: build
 	} > doc/stb_poles.log
 
 # crossings of the corners outside CI, recorded with their misses in doc/crossings.log
-# CROSSINGS="fs_hot_low tt_cold_1v62" runs only those, and records them in build/crossings
+# CROSSINGS="fs_hot_low tt_cold_1v62" runs only those, and records them in build/crossings;
+# CROSSINGS_JOBS sets how many simulations run at once (4)
 CROSSINGS ?=
 crossings: build
 	python3 corners/crossings.py $(CROSSINGS)

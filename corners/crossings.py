@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from statistics import mean
 
 SOURCE = "signoff/altrefbuffer.toml"
@@ -13,6 +14,9 @@ CONFIG = "corners/crossings.toml"
 LOG = "doc/crossings.log"
 PARTIAL_LOG = "build/crossings/crossings.log"
 BENCHES = ["stb", "psrr", "supply", "startup"]
+
+# simulations at once, each on one core
+JOBS = int(os.environ.get("CROSSINGS_JOBS", "4"))
 
 # the grid of the specification's ranges
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
@@ -171,10 +175,21 @@ def miss(corner, bench, text):
     misses.append(f"{corner} {bench}: {text}")
 
 
-def simulate(bench, corner):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-               "-j", "2", "--out", f"build/crossings/{bench}/{corner}"]
-    run = subprocess.run(command, capture_output=True, text=True)
+def command_for(bench, corner):
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+            "-j", "1", "--out", f"build/crossings/{bench}/{corner}"]
+
+
+def simulate_all(pairs):
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        runs = list(pool.map(lambda pair: subprocess.run(command_for(*pair), capture_output=True,
+                                                         text=True), pairs))
+    for (bench, corner), run in zip(pairs, runs):
+        record(bench, corner, run)
+
+
+def record(bench, corner, run):
+    command = command_for(bench, corner)
     log.append("$ " + " ".join(command))
     log.append((run.stdout + run.stderr).rstrip())
     log.append(f"exit status {run.returncode}")
@@ -290,9 +305,7 @@ def main():
     if absent:
         sys.exit(f"crossings.py: {', '.join(absent)} not built (make layout)")
 
-    for corner in crossings:
-        for bench in BENCHES:
-            simulate(bench, corner)
+    simulate_all([(bench, corner) for corner in crossings for bench in BENCHES])
 
     vout = [(results["stb", corner]["op_vout_v"], corner) for corner in crossings
             if "op_vout_v" in results["stb", corner]]
@@ -305,8 +318,7 @@ def main():
                      f"(within {VOUT_BUDGET_PCT}%)")
 
     wake = choose_wake(crossings)
-    for corner, _ in wake:
-        simulate("wake", corner)
+    simulate_all([("wake", corner) for corner, _ in wake])
 
     drawn = [entry["name"] for entry in source.get("cell", []) if "layout" in entry]
     schematic = [cell for cell in source["library"]["cells"] if cell not in drawn]
