@@ -39,10 +39,10 @@ xtop vdda 0 vref vout en_start en_bias en_amp altref_top
 cload vout 0 2p
 
 .control
-save v(vout) v(en) v(en_amp) v(ready)
+save v(vout) v(en) v(en_bias) v(en_amp) v(ready) v(vref) v(ref_source)
 tran 0.5n 5.5u 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(vout) v(en) v(en_amp) v(ready)
+wrdata wake.dat v(vout) v(en) v(en_bias) v(en_amp) v(ready) v(vref) v(ref_source)
 .endc
 .end

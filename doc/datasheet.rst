@@ -77,7 +77,11 @@ Pins
    * - VREF
      - input
      - VDDA
-     - 0.6 V reference, source impedance up to 10 kΩ, never switched.
+     - 0.6 V reference, source impedance up to 10 kΩ, never switched. Through 10 kΩ at tt it
+       is kicked by 23.7 mV when en_bias rises and, with a smaller kick at en_amp, stays
+       outside 0.1% of its source for 111 ns from en_bias (vref_kick_mv and vref_kick_span_ns
+       of ``signoff sim signoff/altrefbuffer.toml wake --corner tt``, altref_amp and altref_div
+       extracted). The stretch row vref_kick asks for 0.6 mV.
    * - VOUT
      - output
      - VDDA
@@ -137,6 +141,11 @@ Because the first-stage output is held at the diode node until en_amp, the secon
 at its working gate voltage and the Miller loop already exists at release, so VOUT slews at
 I_M/Cc from 0 V. The project row release_lead holds any step beyond that slew within 0.1 V,
 because the model assumes it.
+
+Between en_bias and en_amp the second-stage load already drives its current into VOUT, which
+the discharge switch still holds. VOUT therefore steps up by 67 mV at tt when en_bias rises
+(vout_bias_step_mv of ``signoff sim signoff/altrefbuffer.toml wake --corner tt``, altref_amp
+and altref_div extracted).
 
 EN falling at any count returns every output of the sequencer to 0 without a clock, which opens
 every switch of the analog blocks and discharges VOUT. A new EN rise starts again from count 0.
@@ -253,10 +262,31 @@ corners in doc/stb_poles.log, outside CI, with both drawn blocks extracted. In t
 two lowest poles are real at every order at ss_cold, ss_hot and ff_hot. At tt they are real at
 every order but the highest, where the (6,4) fit reads the lowest pole as a pair at 4.27 MHz
 with a damping of 0.997 beside a zero at 4.30 MHz, 1.1% away and so just outside the rule that
-cancels doublets. Whether that doublet is in the circuit or only in the fit was not simulated
-apart. The record was made by ``make stb-poles`` at commit 77f5da1, whose circuits and layout
-are those of the CI run. The damping row therefore rests on the measurement's choice of order
-up to (6,3).
+cancels doublets. The record was made by ``make stb-poles`` at commit 77f5da1, whose circuits
+and layout are those of the CI run. The damping row therefore rests on the measurement's choice
+of order up to (6,3).
+
+``make small-step`` looked for doublets in the time domain, with altref_amp and altref_div
+extracted and altref_bias, altref_pd and the enable buffers from their schematics
+(doc/small_step.log, doc/small_step.png). Its bench steps VREF's source by 10 mV 3.7 us after
+en_amp, subtracts the same run without the step, and splits VOUT's error into exponential
+modes. At tt the response holds one mode at 4.29 MHz where the (6,4) fit placed its pair and
+zero, so that pair is read as the fit's own. A real doublet lies lower. At every corner a mode
+of 1.57 MHz (ss_hot) to 2.03 MHz (ff_hot) sits beside the dominant pole of 2.74 MHz (ss_cold)
+to 6.53 MHz (ff_hot), with an amplitude of 0.42% (ff_hot) to 3.05% (ss_cold) of the step, 0.82%
+at tt. It has the opposite sign to the dominant mode, so VOUT passes its final value and returns
+to it from above.
+
+The doublet is the pole of the bias gate line pgate. It is gone when pgate and ngate are held
+on 1 uF from 100 ns before the step. It moves from 1.88 MHz to 2.39 MHz at tt when the replica
+charger's source devices are taken off pgate, and it falls to about a third (0.28% at tt) when
+the 6.2 fF of extracted wiring between pgate and the load's drain (lsrc, which follows VOUT) is
+deleted. Removing or doubling the divider's feed-forward capacitor leaves its frequency as it
+is. The step therefore reaches the gate line mainly through lsrc. The doublet costs no settling
+to 1% or 0.1%. With the gate lines held the dominant pole is slower (3.89 MHz against 4.29 MHz
+at tt), and 0.1% settling takes longer at every corner, for example 296 ns against 256 ns at tt
+and 491 ns against 398 ns at ss_cold. Only at ff_hot does the tail leave the 0.01% band again,
+which ends 0.01% settling at 281 ns against 249 ns with the gate lines held.
 
 Mismatch
 --------

@@ -168,3 +168,25 @@ debugger. The wake and sequencer benches now run the sequencer in Verilator, bui
 benches/sequencer_lib.sh through ngspice's vlnggen, which steps the model in ngspice's own
 thread. The wake bench at tt gives the same figures as before (t_wake 0.84271 us, ``signoff
 sim signoff/altrefbuffer.toml wake --corner tt``), and the Icarus reset test is unchanged.
+
+Small-step runs stopped on a time step too small
+------------------------------------------------
+
+The small-step bench first ran with reltol = 1e-7, vntol = 1e-10 V and abstol = 1e-15 A, so
+that the 2 uV band of 0.01% of its step could be read. The five corners ran, but copies of the
+tt deck with 30 fF added to a node of the amplifier stopped on "timestep too small" at the
+enable buffers' inputs, by the time the first enable rose. An absolute tolerance below 1 pA asks for more
+than the solver can give at those nodes. The bench now runs with vntol = 1e-9 V and abstol =
+1e-12 A, and every copy runs. The tt figures did not change in their fourth digit (0.1% in
+256.3 ns, doublet of 0.819% at 1.880 MHz). The netlist copies of ``make small-step`` are run
+with the .spiceinit that signoff wrote for the run, because without its HSPICE compatibility
+mode the same extracted netlists gave a dominant pole about 1.5% apart.
+
+Small-step mode fit split the dominant mode
+-------------------------------------------
+
+measure.small_step first fitted four exponential modes at every corner. At ff_hot the response
+holds three, so the fit split the dominant mode into two at 6.69 and 6.83 MHz with amplitudes of
+-375% and +209%, and reported a doublet of 0.025% at 1.44 MHz. The fit now takes the lowest
+order from 2 to 6 that matches the error within 1 ppm of the step, and ff_hot reads a doublet
+of 0.42% at 2.03 MHz.

@@ -30,9 +30,31 @@ def figures(table, path, logic_high):
     time = trace(table, "time", path)
     vout = trace(table, "v(vout)", path)
     half = logic_high / 2
-    t_en = crossing(time, trace(table, "v(en)", path), half)
-    t_release = crossing(time, trace(table, "v(en_amp)", path), half, after=t_en)
-    t_ready = crossing(time, trace(table, "v(ready)", path), half, after=t_en)
+
+    def edge(name, after=None):
+        values = trace(table, name, path)
+        try:
+            return crossing(time, values, half, after=after, name=name)
+        except MeasurementError as error:
+            raise MeasurementError(f"{path}: {error}") from error
+
+    t_en = edge("v(en)")
+    t_release = edge("v(en_amp)", t_en)
+    t_ready = edge("v(ready)", t_en)
+    t_bias = edge("v(en_bias)", t_en)
+
+    # VREF against its source while the enables rise and after
+    awake = time >= t_en
+    kick = (trace(table, "v(vref)", path) - trace(table, "v(ref_source)", path))[awake]
+    band = 1e-3 * float(np.mean(trace(table, "v(ref_source)", path)[awake]))
+    outside = np.abs(kick) > band
+    span = np.flatnonzero(outside)
+    span_ns = (time[awake][span[-1]] - time[awake][span[0]]) * 1e9 if span.size else 0.0
+    outside_ns = float(np.sum(np.diff(time[awake])[outside[:-1] & outside[1:]])) * 1e9
+
+    # VOUT while the load is on and the discharge switch still holds it
+    held = (time >= t_bias) & (time < t_release)
+    bias_step = float(np.max(vout[held]) - np.interp(t_bias, time, vout))
 
     step = analyse_step(time, vout, t_release)
     return {
@@ -47,6 +69,10 @@ def figures(table, path, logic_high):
         "ready_us": (t_ready - t_en) * 1e6,
         "release_us": (t_release - t_en) * 1e6,
         "fit_rms_pct": step.fit_rms * 100,
+        "vref_kick_mv": float(np.max(np.abs(kick))) * 1e3,
+        "vref_kick_span_ns": span_ns,
+        "vref_outside_ns": outside_ns,
+        "vout_bias_step_mv": bias_step * 1e3,
     }
 
 

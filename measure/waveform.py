@@ -13,14 +13,19 @@ def read_table(path):
     Lines starting with '#' are comments. The first other line names the columns.
     """
     try:
-        with open(path) as handle:
+        with open(path, encoding="utf-8") as handle:
             lines = handle.readlines()
     except OSError as error:
         raise MeasurementError(f"{path}: cannot read ({error.strerror})") from error
+    except UnicodeDecodeError as error:
+        raise MeasurementError(
+            f"{path}: not a text table (byte {error.start} is not UTF-8)") from error
 
     rows = []
     names = None
     for number, line in enumerate(lines, start=1):
+        if "\0" in line:
+            raise MeasurementError(f"{path}:{number}: not a text table (NUL byte)")
         text = line.strip()
         if not text or text.startswith("#"):
             continue
@@ -57,8 +62,11 @@ def trace(table, name, path="table"):
     return table[name]
 
 
-def crossing(time, values, level, rising=True, after=None):
-    """First time after `after` that values cross level in the given sense."""
+def crossing(time, values, level, rising=True, after=None, name=None):
+    """First time after `after` that values cross level in the given sense.
+
+    name is the trace's, for the error when there is no such crossing.
+    """
     above = values >= level if rising else values <= level
     start = 0 if after is None else int(np.searchsorted(time, after))
     for index in range(max(start, 1), len(time)):
@@ -67,4 +75,6 @@ def crossing(time, values, level, rising=True, after=None):
             t0, t1 = time[index - 1], time[index]
             return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
     sense = "rising" if rising else "falling"
-    raise MeasurementError(f"no {sense} crossing of {level:g}")
+    where = f" of {name}" if name else ""
+    since = "" if after is None else f" after {after:g} s"
+    raise MeasurementError(f"no {sense} crossing{where} through {level:g}{since}")

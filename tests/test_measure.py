@@ -5,10 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import model, stb, stb_poles, wake
+from measure import model, small_step, stb, stb_poles, wake
 from measure.poles import dominant_pair, fit_dominant_pair
 from measure.settling import analyse_step, settle_time
-from measure.waveform import MeasurementError, read_table
+from measure.waveform import MeasurementError, crossing, read_table
 
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(CASES))
@@ -197,6 +197,32 @@ def test_garbled_line_fails_with_its_number():
         read_table(CASES / "garbled.dat")
 
 
+@pytest.mark.parametrize("name", ["binary.raw", "latin1.dat"])
+def test_file_that_is_not_utf8_text_fails(name):
+    with pytest.raises(MeasurementError, match=f"{name}: not a text table"):
+        read_table(CASES / name)
+    assert wake.main([str(CASES / name)]) == 1
+
+
+def test_nul_byte_fails_with_its_line(tmp_path):
+    path = tmp_path / "nul.dat"
+    path.write_bytes(b"time v(vout)\n0.0 0.0\n1e-9\x00 0.6\n")
+    with pytest.raises(MeasurementError, match="nul.dat:3: not a text table"):
+        read_table(path)
+
+
+def test_crossing_error_names_the_trace():
+    time = np.linspace(0.0, 1e-6, 11)
+    with pytest.raises(MeasurementError, match="no rising crossing of v\\(en_amp\\) through 0.9"):
+        crossing(time, np.zeros_like(time), 0.9, name="v(en_amp)")
+
+
+def test_wake_names_the_trace_without_an_edge():
+    path = CASES / "step_no_amp_edge.dat"
+    with pytest.raises(MeasurementError, match="step_no_amp_edge.dat: .*v\\(en_amp\\)"):
+        wake.figures(read_table(path), path, 1.8)
+
+
 def test_absent_file_fails():
     with pytest.raises(MeasurementError, match="cannot read"):
         read_table(CASES / "absent.dat")
@@ -217,6 +243,17 @@ def test_command_line_figures_and_failure(capsys):
     assert close(float(printed["release_us"]), 0.39, 0.01)
     assert wake.main([str(CASES / "step_no_release.dat")]) == 1
     assert stb.main([str(CASES / "garbled.dat")]) == 1
+
+
+def test_vref_kick_and_the_output_step_at_en_bias(capsys):
+    assert wake.main([str(CASES / "step_rise.dat")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    kick = make_cases.KICK
+    assert close(float(printed["vref_kick_mv"]), 1e3 * kick["vref_v"], 0.01)
+    outside = kick["tau"] * math.log(kick["vref_v"] / 0.6e-3)
+    assert abs(float(printed["vref_kick_span_ns"]) - outside * 1e9) < 3
+    assert abs(float(printed["vref_outside_ns"]) - outside * 1e9) < 3
+    assert close(float(printed["vout_bias_step_mv"]), 1e3 * kick["vout_v"], 0.01)
 
 
 # pole record at every fit order
@@ -285,3 +322,68 @@ def test_model_compensation_missing_is_an_error(tmp_path):
     netlist.write_text(".subckt altref_amp out nc\nCw1 nc out 1f\n.ends altref_amp\n")
     with pytest.raises(MeasurementError):
         model.compensation(str(netlist))
+
+
+# small step and its modes
+
+def test_small_step_finds_the_doublet_beside_the_dominant_mode():
+    values = small_step.figures(*small_step.load(str(CASES / "small_step_doublet")))
+    since = np.linspace(0.0, 2e-6, 2000001)
+    error = make_cases.small_step_error(since)
+    for name, level in small_step.LEVELS.items():
+        expected = since[np.flatnonzero(np.abs(error) > level)[-1]]
+        assert abs(values[f"t_{name}_ns"] - expected * 1e9) < 1.0
+    assert close(values["step_mv"], 20.0, 1e-3)
+    assert close(values["dominant_mhz"], 4.3, 0.01)
+    assert close(values["doublet_mhz"], 1.87, 0.01)
+    assert close(values["doublet_pct"], 0.8, 0.03)
+
+
+def test_small_step_without_a_slow_mode_reads_no_doublet(tmp_path, monkeypatch):
+    monkeypatch.setitem(make_cases.SMALL_STEP, "modes", ((4.3e6, -1.342), (20e6, 0.342)))
+    make_cases.write_small_step(tmp_path)
+    values = small_step.figures(*small_step.load(str(tmp_path)))
+    assert values["doublet_pct"] == 0.0
+    assert "doublet_mhz" not in values
+    assert close(values["dominant_mhz"], 4.3, 0.01)
+
+
+def test_small_step_needs_the_step():
+    table, flat, path = small_step.load(str(CASES / "small_step_doublet"))
+    with pytest.raises(MeasurementError, match="no step on the reference's source"):
+        small_step.figures(flat, flat, path)
+
+
+CELLS = """.subckt altref_amp vdda vss inp inn out pgate bias_b amp_b chg chg_b
+X1 rsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+X2 rd chg_b rsrc vdda sky130_fd_pr__pfet_01v8 w=12 l=0.25
+X3 nd chg rd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X4 lsrc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+Cw1 lsrc pgate 6.2e-15
+Cw2 rd vss 1e-15
+.ends altref_amp
+.subckt altref_div top tap vss
+X9 top tap sky130_fd_pr__cap_mim_m3_1 l=8 w=8
+Cw3 tap top 6.7e-15
+.ends altref_div
+"""
+
+
+def test_netlist_variants_change_only_their_devices():
+    removed = small_step.variant(CELLS, "cf_removed")
+    assert "cap_mim_m3_1" not in removed and "Cw3 tap top" in removed
+    doubled = small_step.variant(CELLS, "cf_doubled")
+    assert doubled.count("top tap sky130_fd_pr__cap_mim_m3_1 l=8 w=8") == 2
+    assert "X9_copy top tap" in doubled
+    charger = small_step.variant(CELLS, "charger_removed")
+    assert not any(line.startswith(("X1 ", "X2 ", "X3 ")) for line in charger.splitlines())
+    assert "X4 lsrc pgate" in charger and "Cw2 rd vss" in charger
+    coupling = small_step.variant(CELLS, "lsrc_pgate_removed")
+    assert "Cw1" not in coupling and "X4 lsrc pgate" in coupling
+
+
+def test_netlist_variant_with_nothing_to_change_fails():
+    with pytest.raises(MeasurementError, match="nothing in the netlist to change"):
+        small_step.variant(CELLS.replace("Cw1 lsrc pgate 6.2e-15\n", ""), "lsrc_pgate_removed")
+    with pytest.raises(MeasurementError, match="no variant"):
+        small_step.variant(CELLS, "rz_removed")

@@ -80,11 +80,58 @@ def one_pole_step(omega_3=STEP["omega_3"], rho=STEP["slew_rate"], level=STEP["le
     return time, out, t_cross
 
 
-def controls(time):
-    """EN at 10 ns, the amplifier's release at the step's start, READY at 2.2 us."""
+# VREF kicked at en_bias and back within 0.1% of 0.6 V after tau*ln(kick/0.6 mV)
+KICK = {"bias": STEP["start"] - 0.1e-6, "vref_v": 0.024, "tau": 30e-9, "vout_v": 0.064}
+
+
+def controls(time, amplifier=True):
+    """EN at 10 ns, en_bias a clock before the amplifier's release at the step's start, READY
+    at 2.2 us, and VREF kicked at en_bias."""
+    since = np.maximum(time - KICK["bias"], 0.0)
+    vref = 0.6 + np.where(time >= KICK["bias"], KICK["vref_v"] * np.exp(-since / KICK["tau"]), 0.0)
     return {"v(en)": np.where(time >= 10e-9, 1.8, 0.0),
-            "v(en_amp)": np.where(time >= STEP["start"], 1.8, 0.0),
-            "v(ready)": np.where(time >= 2.21e-6, 1.8, 0.0)}
+            "v(en_bias)": np.where(time >= KICK["bias"], 1.8, 0.0),
+            "v(en_amp)": np.where(amplifier & (time >= STEP["start"]), 1.8, 0.0),
+            "v(ready)": np.where(time >= 2.21e-6, 1.8, 0.0),
+            "v(vref)": vref, "v(ref_source)": np.full(time.shape, 0.6)}
+
+
+def bias_step(time):
+    """VOUT lifted between en_bias and the release, back to 0 V at the release."""
+    held = (time >= KICK["bias"]) & (time <= STEP["start"])
+    share = (time - KICK["bias"]) / (STEP["start"] - KICK["bias"])
+    return np.where(held, KICK["vout_v"] * np.sin(np.pi * share), 0.0)
+
+
+# small step on the reference: a dominant mode, a slow doublet mode and a fast one, summing to
+# an error of -1 at the step, over a drift that the step and flat runs share
+SMALL_STEP = {"t_step": 4e-6, "source": 0.01, "output": 0.02, "drift_v": 1e-4, "drift_tau": 2e-6,
+              "modes": ((4.3e6, -1.35), (1.87e6, 0.008), (20e6, 0.342))}
+
+
+def small_step_error(since):
+    return sum(amplitude * np.exp(-2 * math.pi * frequency * since)
+               for frequency, amplitude in SMALL_STEP["modes"])
+
+
+def write_small_step(folder):
+    folder = Path(folder)
+    folder.mkdir(exist_ok=True)
+    start = SMALL_STEP["t_step"]
+    time = np.unique(np.concatenate((np.arange(0.0, start - 0.1e-6, 20e-9),
+                                     np.arange(start - 0.1e-6, start + 1.6e-6, 1e-9),
+                                     np.arange(start + 1.6e-6, 10e-6 + 1e-12, 20e-9))))
+    since = time - start
+    drift = SMALL_STEP["drift_v"] * np.exp(-time / SMALL_STEP["drift_tau"])
+    ramp = np.clip(since / 1e-9, 0.0, 1.0)
+    after = np.where(since > 0, 1 + small_step_error(np.maximum(since, 0.0)), 0.0)
+    pgate = 1.2 + 40e-6 * np.where(since > 0, np.exp(-since / 85e-9) - np.exp(-since / 20e-9), 0.0)
+    write_table("small_step.dat", {"time": time, "v(vout)": 1.2 + drift + SMALL_STEP["output"] * after,
+                                   "v(ref_source)": 0.6 + SMALL_STEP["source"] * ramp,
+                                   "v(pgate)": pgate}, folder)
+    write_table("small_step_flat.dat", {"time": time, "v(vout)": 1.2 + drift,
+                                        "v(ref_source)": np.full(time.shape, 0.6),
+                                        "v(pgate)": np.full(time.shape, 1.2)}, folder)
 
 
 def write_table(name, columns, folder=HERE):
@@ -165,9 +212,14 @@ def write_run(run, corners=RUN_CORNERS, samples=30):
 
 
 def main():
-    for zeta, name in ((1.25, "step_rise.dat"), (0.7, "step_underdamped.dat")):
-        time, out, _, _ = two_pole_step(zeta)
-        write_table(name, {"time": time, "v(vout)": out, **controls(time)})
+    time, out, _, _ = two_pole_step(1.25)
+    write_table("step_rise.dat", {"time": time, "v(vout)": out + bias_step(time),
+                                  **controls(time)})
+    sparse = time[::10]
+    write_table("step_no_amp_edge.dat", {"time": sparse, "v(vout)": out[::10],
+                                         **controls(sparse, amplifier=False)})
+    time, out, _, _ = two_pole_step(0.7)
+    write_table("step_underdamped.dat", {"time": time, "v(vout)": out, **controls(time)})
 
     time, out, _, _ = two_pole_step(1.25)
     write_table("step_fall.dat", {"time": time, "v(vout)": STEP["level"] - out,
@@ -187,6 +239,16 @@ def main():
 
     write_table("ac_three_pole.dat", {"frequency": frequency, "re": response.real,
                                       "im": response.imag})
+
+    write_small_step(HERE / "small_step_doublet")
+
+    # a binary raw file, whose text header is followed by packed doubles
+    with open(HERE / "binary.raw", "wb") as handle:
+        handle.write((HEADER + "Variables: time v(vout)\nBinary:\n").encode())
+        handle.write(np.array([0.0, 0.0, 1e-9, 0.6, 2e-9, 1.2]).astype(">f8").tobytes())
+    # a table saved in Latin-1, with a micro sign in its header
+    with open(HERE / "latin1.dat", "wb") as handle:
+        handle.write((HEADER + "time_\u00b5s v(vout)\n0.0 0.0\n1.0 0.6\n").encode("latin-1"))
 
 
 if __name__ == "__main__":
