@@ -283,7 +283,8 @@ def parameters_from(op_output, table, path):
 
 def settle_figures(table, path, logic_high, after):
     time = trace(table, "time", path)
-    t_release = crossing(time, trace(table, "v(en_amp)", path), logic_high / 2)
+    t_release = crossing(time, trace(table, "v(en_amp)", path), logic_high / 2,
+                          name="v(en_amp)")
     if time[-1] - t_release < after:
         raise MeasurementError(f"{path}: the record ends less than {after * 1e6:g} us after release")
     figures = {}

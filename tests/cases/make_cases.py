@@ -155,7 +155,7 @@ def three_pole(frequency, omega_k, zeta, pole_3, gain=2.0):
 
 
 # a run folder for the datasheet plots, laid out as signoff writes it
-RUN_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+RUN_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "fs_hot_low")
 CELLS = ("* The cells of bench {bench}\n* altref_amp, extracted by Magic\n"
          ".subckt altref_amp vdda vss inp inn out pgate bias_b amp_b chg chg_b\n.ends\n"
          "* altref_div, extracted by Magic\n.subckt altref_div top tap vss\n.ends\n"
