@@ -55,5 +55,22 @@ let restart_ua = i_restart*1e6
 echo "core_ua = $&core_ua"
 echo "core_after_ramp_ua = $&ramp_ua"
 echo "core_after_restart_ua = $&restart_ua"
+
+* core start after the ramp
+* The core current is averaged over 20 ns against the decoupling capacitor's ringing, and its last
+* rise through half the settled value is counted from the ramp's end (zero if it came earlier).
+let half = max(i_ramp, i_reamp)/2
+set half = "$&half"
+linearize vsense#branch
+let count = length(time)
+let index = vector(count - 10)
+let charge = integ(vsense#branch)
+let mean = (charge[10,count-1] - charge[0,count-11])/(time[10] - time[0])
+let ends = time[10,count-1]
+let below = (mean lt $half)*(ends le 11.95u)
+let last = vecmax(below*index)
+let delay = ends[last+1] - 10u
+let core_start_us = (delay + abs(delay))/2*1e6
+echo "core_start_us = $&core_start_us"
 .endc
 .end

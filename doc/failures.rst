@@ -168,3 +168,21 @@ debugger. The wake and sequencer benches now run the sequencer in Verilator, bui
 benches/sequencer_lib.sh through ngspice's vlnggen, which steps the model in ngspice's own
 thread. The wake bench at tt gives the same figures as before (t_wake 0.84271 us, ``signoff
 sim signoff/altrefbuffer.toml wake --corner tt``), and the Icarus reset test is unchanged.
+
+Done latch set during the supply ramp with the core off
+-------------------------------------------------------
+
+In the startup bench's supply ramp at ss_cold, start follows VDDA from about 0.9 V, well before
+the core can run, and the done latch fell into its set state at VDDA 0.89 V with the core still
+off. The set latch turns off the starter switch xmst, so the core was raised only through the weak
+sense path (xmsd) once the sense stack conducted near the top of the ramp. The core was working
+0.85 us after the ramp's end, and the bench, which read the current one clock later, counted it as
+started. Every pull-down of done_b now runs through a foot transistor (xmft) whose gate is the
+core's ngate, so the latch can be neither set nor held while the core is off. An inverter on the
+sense node drives a pull-up (xmclr) that clears the latch whenever the sense node reads the core
+off. The startup bench now prints core_start_us, the time from the ramp's end to the last rise of
+the core current, averaged over 20 ns, through half its settled value, and the project row
+core_start holds it within 1.0 us. With the fix ss_cold gives 0.09 us, and tt, ss_hot, ff_hot and
+fs_hot_low give 0 because their cores run before the ramp ends (``signoff sim
+signoff/altrefbuffer.toml startup --corner CORNER``, altref_bias schematic). The least core current
+over the 30 mismatch samples at tt is 7.93 uA.
