@@ -1,5 +1,10 @@
 altrefbuffer bias start-up on a supply ramp and on a re-enable
 
+.include $ROOT/circuits/altref_pd.spice
+.include $ROOT/circuits/altref_bias.spice
+.include $ROOT/circuits/altref_amp.spice
+.include $ROOT/circuits/altref_div.spice
+
 * supplies ramped from 0 in 10 us, with ripple on vdda
 vramp vdda_ramp 0 pwl(0 0 10u {vdd})
 vripple vdda vdda_ramp sin(0 10m 10k)

@@ -50,22 +50,19 @@ xmrt trip start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=
 
 * done latch
 * Every pull-down of done_b runs through xmft, whose gate is the core's ngate, so the latch can be
-* neither set nor held while the core is off. xmclr clears it whenever the sense node reads the core off.
+* neither set nor held while the core is off. xmclr clears it once the sense node reads the core off
+* and xmft has let go.
 xmrs done_b start vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets done_b high while start is low
 xmset done_b trip foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls done_b low once trip rises, stronger than xmkp
-xmft foot ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off with the core off, and at the core's ngate still stronger than xmkp
-xmclr done_b sense_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ least width, it only meets leakage once xmft is off
+xmft foot ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, so that a core well below its current still holds the latch against xmclr
+xmclr done_b sense_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, it only has to beat xmft's leakage once the core is off
 xmip done done_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ inverter, twice the nfet for mobility
 xmin done done_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter, least size
 xmkp done_b done vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper, l = 1 so xmset overrides it
-xmkn done_b done foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper, l = 1 so xmrs and xmclr override it
+xmkn done_b done foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper, l = 1 so xmrs overrides it
 
 * sense inverter
 xmsp sense_b sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ l = 0.5 for low leakage at ff_hot
 xmsm sense_b sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l = 0.5 for low leakage at ff_hot
-
-* wire loads
-cw_pgate pgate vss 20f
-cw_ngate ngate vss 5f
 
 .ends altref_bias

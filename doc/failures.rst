@@ -179,10 +179,34 @@ sense path (xmsd) once the sense stack conducted near the top of the ramp. The c
 0.85 us after the ramp's end, and the bench, which read the current one clock later, counted it as
 started. Every pull-down of done_b now runs through a foot transistor (xmft) whose gate is the
 core's ngate, so the latch can be neither set nor held while the core is off. An inverter on the
-sense node drives a pull-up (xmclr) that clears the latch whenever the sense node reads the core
-off. The startup bench now prints core_start_us, the time from the ramp's end to the last rise of
-the core current, averaged over 20 ns, through half its settled value, and the project row
-core_start holds it within 1.0 us. With the fix ss_cold gives 0.09 us, and tt, ss_hot, ff_hot and
-fs_hot_low give 0 because their cores run before the ramp ends (``signoff sim
-signoff/altrefbuffer.toml startup --corner CORNER``, altref_bias schematic). The least core current
-over the 30 mismatch samples at tt is 7.93 uA.
+sense node drives a weak pull-up (xmclr) that clears the latch once the sense node reads the core
+off and the foot has let go. The startup bench now prints core_start_us, the time from the ramp's
+end to the last rise of the core current, averaged over 20 ns, through half its settled value, and
+the project row core_start holds it within 1.0 us. With altref_bias extracted the core is working
+before the ramp ends at all five corners, so core_start_us is 0 (``signoff sim
+signoff/altrefbuffer.toml startup --corner CORNER``). The least core current over the 30 mismatch
+samples at tt is 8.78 uA.
+
+Split bias mirror in another model bin
+--------------------------------------
+
+The first drawn bias split xmp1 and xmp2 into halves of w = 2 um for an ABBA row. The kit's
+pfet_01v8_lvt model changes bin at w = 3 um, so the halves needed 15 mV more gate drive than the
+amplifier's w = 4 um units for the same current, and the amplifier's tail fell from 9.64 uA to
+8.49 uA at tt (model bench, altref_amp, altref_div and altref_bias extracted). The mirror is now one
+w = 4 um unit a side between dummies, and the tail is 9.64 uA again. A common centroid would need
+two units a side, which doubles the core current.
+
+Latch clear fighting a weak core
+--------------------------------
+
+The first clear was a strong pull-up driven from the sense node. With the core resistor at four
+times its length the core runs at about a quarter of its current, and at ss_cold its ngate (0.59 V)
+no longer holds the sense node low against the stack. The clear then fired, the starter kicked,
+the latch set again, and the bias oscillated with a period of microseconds, so the model bench's
+output never settled. The foot is now an lvt device (w = 2 um, l = 0.5 um) and the clear a long,
+weak pfet (l = 4 um), so that a running core holds the latch against the clear and only a core
+that is off lets it go. Under that fault the model bench now gives t_model 1.45 us at tt (from
+``signoff sim signoff/altrefbuffer.toml model`` on a patched copy, altref_bias extracted). At
+ss_cold the faulty amplifier barely regulates (VOUT 1.17 V at its operating point, M6's gate at
+0.33 V), and the bench's open-loop run finds no unity crossing, so that corner gives no value.
