@@ -83,8 +83,8 @@ First review of the plan
      - The divider's current comes out of the second-stage load, which starves M6 while
        slewing at ss_cold.
      - serious
-     - a second-stage load of 59 to 148 uA over the corners (90 uA at tt), so M6 keeps at
-       least 29 uA beside the divider's 30 uA
+     - a second-stage load of 65 to 154 uA over the corners (97 uA at tt), so M6 keeps at
+       least 37 uA beside the divider's 30 uA
      - wake_overshoot row
    * - 11
      - An AC operating point in the zero-current state reads a high PSRR for a dead buffer.

@@ -183,12 +183,18 @@ against 13 to 27 uS for M6, so the second stage alone gave about 25 dB.
 
 The mirror, M6 and the charger's diode are now nfet_01v8_lvt, which holds nd at 0.51 to 0.57 V.
 The pair keeps its 200 um2 a side at l = 2 um (one 25 um finger a unit), which lowers its gds to
-0.17 uS a unit, and the load is l = 2 um at twice the width, with its series switch doubled to
-keep its drop near 10 mV. On the schematic at the five corners of signoff/altrefbuffer.toml the
-pair has at least 0.386 V across it (fs_hot_low), the first stage gives 35.7 to 37.1 dB and the
-loop gain is 55.3 to 60.6 dB (stb bench, ``signoff sim`` at each corner). A load of 320 um at
-l = 2 added 2 dB at fs_hot_low but put enough gate on pgate to slow the bias line, and
-release_lead reached 0.11 V at ss_cold against its 0.1 V row, so the load stayed at 200 um.
+0.17 uS a unit, and the load is 150 um at l = 1.5 um, with its series switch doubled to keep
+its drop near 10 mV. With every analog block extracted the pair has at least 0.386 V across it
+(fs_hot_low), the first stage gives 35.7 to 37.2 dB and the loop gain is 55.4 to 60.3 dB at the
+five corners of signoff/altrefbuffer.toml (stb bench, ``signoff sim`` at each corner).
+
+The load's length was the last choice. At l = 2 um a load of 200 um gave 0.5 to 1 dB more loop
+gain, and one of 320 um 2 dB more at fs_hot_low, but their gate area on pgate slowed the bias
+line. VOUT then led its slew at release by 0.102 V (200 um) and 0.11 V (320 um) at ss_cold with
+the bias drawn, against the 0.1 V of release_lead. The 150 um load at l = 1.5 um gives 0.072 V
+there (wake bench at the five corners). A replica charger diode of 10 fingers instead of 11,
+which precharges M6 harder, moved that figure by only 0.002 V, so the lead is set by the gate
+line's settling and not by the precharge level.
 
 Ring straps of the power-down switches without metal1 enclosure
 ---------------------------------------------------------------

@@ -357,8 +357,10 @@ set biasRightX [expr {$outX + 1.0}]
 set vddaMidX [expr {$ccX - 2.0}]
 set pgateMidX [expr {$ccX - 1.0}]
 set loadY 48.5
-fet pfet_01v8_lvt xmla $ccX $loadY 10 2 10
-fet pfet_01v8_lvt xmlb $ccX [expr {$loadY + [geo xmla height]}] 10 2 10
+set loadFinger 7.5
+set loadLength 1.5
+fet pfet_01v8_lvt xmla $ccX $loadY $loadFinger $loadLength 10
+fet pfet_01v8_lvt xmlb $ccX [expr {$loadY + [geo xmla height]}] $loadFinger $loadLength 10
 fet pfet_01v8 xsl [expr {$ccX + 26.0}] 48.0 16 0.25 20
 set outHigh 57.0
 contact xsl drain $outHigh
@@ -366,7 +368,9 @@ hwire m2 [strip xsl 0] [expr {$outX + 0.3}] $outHigh 0.4
 via2 $outX $outHigh
 vwire m3 $outX $outLow [expr {$outHigh + 0.2}] 0.6
 set loadGates {}
-foreach {half lsrcY vddaY side} [list xmla 50.5 53.5 top xmlb 62.5 65.5 bottom] {
+foreach {half side} {xmla top xmlb bottom} {
+    set lsrcY [expr {[geo $half y0] + 2.0}]
+    set vddaY [expr {[geo $half y0] + 5.0}]
     contact $half drain $lsrcY
     contact $half source $vddaY
     contact xsl source $lsrcY
@@ -381,9 +385,9 @@ foreach {half lsrcY vddaY side} [list xmla 50.5 53.5 top xmlb 62.5 65.5 bottom] 
     via2 $pgateMidX $y
     lappend loadGates $y
 }
-set vddaHigh 53.5
+set vddaHigh [expr {$loadY + 5.0}]
 set loadGate [lindex $loadGates 0]
-vwire m3 $vddaMidX 53.3 65.7 0.6
+vwire m3 $vddaMidX [expr {$vddaHigh - 0.2}] [expr {[geo xmlb y0] + 5.2}] 0.6
 vwire m3 $pgateMidX [expr {$loadGate - 0.2}] [expr {[lindex $loadGates 1] + 0.2}] 0.6
 foreach side {bottom top} {
     set y [gate xsl $side]
@@ -463,7 +467,7 @@ netlabel tail m3 $tailX 50
 netlabel n1 m3 $n1X 30
 netlabel nd m3 $ndX 30
 netlabel nc m4 32.0 $ncY
-netlabel lsrc m2 [expr {[tie xsl left] - 0.8}] 50.5
+netlabel lsrc m2 [expr {[tie xsl left] - 0.8}] [expr {$loadY + 2.0}]
 netlabel rsrc m2 23.6 $rsrcY
 netlabel rd m3 $rdX -15
 
