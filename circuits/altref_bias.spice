@@ -3,18 +3,20 @@
 .subckt altref_bias vdda vss start start_b pgate ngate
 
 * pmos mirror
-* shared current-source unit, 5 uA at tt
-xmp1 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the amplifier's unit, so its sources copy 5 uA a unit
-xmp2 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode stack inside 1.62 V at ss_cold
+* two units a side in a common centroid, each at 5 uA at tt
+xmp1a ngate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the amplifier's unit, so its sources copy 5 uA a unit
+xmp1b ngate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit, so the mirror can be a common centroid
+xmp2a pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode stack inside 1.62 V at ss_cold
+xmp2b pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit, so the mirror can be a common centroid
 
 * nmos pair, ratio 4
-* moderate inversion at 5 uA, l=1 to keep dibl low
-xmn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units
-xmn2 pgate ngate source vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 16 units, K = 4
+* moderate inversion at 10 uA a branch, l=1 to keep dibl low
+xmn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 8 units, 1.25 uA each
+xmn2 pgate ngate source vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 $ 32 units, K = 4
 
 * core source resistor
 * one res_high_po device so that its length can be changed in one place
-xrs source vss vss sky130_fd_pr__res_high_po w=1.41 l=50 $ 11.5 kohm sets the core at 5 uA a branch at tt
+xrs source vss vss sky130_fd_pr__res_high_po w=1.41 l=24.4 $ 5.77 kohm sets the core at 10 uA a branch at tt, l short of half because the contact heads do not scale
 
 * gate line decoupling
 xcd pgate vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF to vdda, so the current sources follow the supply

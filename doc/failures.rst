@@ -262,3 +262,41 @@ that is off lets it go. Under that fault the model bench now gives t_model 1.45 
 ``signoff sim signoff/altrefbuffer.toml model`` on a patched copy, altref_bias extracted). At
 ss_cold the faulty amplifier barely regulates (VOUT 1.17 V at its operating point, M6's gate at
 0.33 V), and the bench's open-loop run finds no unity crossing, so that corner gives no value.
+
+Bias mirror without a common centroid
+-------------------------------------
+
+As first drawn, the bias had its PMOS mirror as one w = 4 um unit a side between dummies, which is
+not a common centroid. Halving the units moved them into another pfet_01v8_lvt model bin and the
+amplifier's tail fell from 9.64 uA to 8.49 uA at tt, so the core was doubled instead. The mirror
+now has two w = 4 um units a side in a row D A B B A D, the NMOS pair has 8 diode units and 32
+degenerated units in two point-symmetric rows, and the source resistor is 5.77 kohm. Its length is
+24.4 um rather than half of 50 um because the contact heads keep their resistance. At 25 um the core
+ran 2.7% under twice its current and the unity-gain frequency fell 1.8% at tt. Every unit keeps its
+current density, so pgate and ngate stay where they were and the amplifier's currents do not move.
+
+The figures below are from ``signoff sim signoff/altrefbuffer.toml BENCH --corner CORNER`` with
+altref_amp, altref_div, altref_pd and altref_bias extracted, before and after the change.
+
+=======================================  =========  =========  =================
+Figure                                   Before     After      Bench and corner
+=======================================  =========  =========  =================
+core current (op_core_ua)                9.97 uA    19.85 uA   stb, tt
+unity-gain frequency                     2.446 MHz  2.449 MHz  stb, tt
+loop gain                                58.41 dB   58.41 dB   stb, tt
+least phase margin                       86.79 deg  86.75 deg  stb, five corners
+least damping                            1.252      1.246      stb, five corners
+quiescent current, enabled               109.8 uA   119.7 uA   supply, tt
+release lead                             0.102 V    0.029 V    wake, ss_cold
+wake time                                1.137 us   1.200 us   wake, ss_cold
+least core current, 30 mismatch samples  9.16 uA    18.11 uA   startup, tt
+model settle time                        0.521 us   0.520 us   model, tt
+=======================================  =========  =========  =================
+
+The wake bench at ss_cold also gave a smaller VREF kick at en_bias (17.4 mV before, 13.6 mV after)
+and a smaller VOUT step there (101 mV, 55 mV).
+
+With the resistor drawn at four times its new length (the core_resistor fault on a patched copy),
+the model bench gives t_model 1.32 us at ff_hot (1.36 us before the change) and 1.89 us at
+fs_hot_low. At tt, ss_cold and ss_hot its open-loop run finds no unity crossing, as it did at tt
+before the change, so those corners give no value.

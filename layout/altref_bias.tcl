@@ -196,13 +196,15 @@ set sourceX -5.5
 # degenerated units (b) share one centroid, the detector's units (c, e) in the middle, dummies at the ends
 set unitPitch 2.43
 set unitHeight 5.57
-set unitRows {{d b b a b b c b b a b b d} {d b b a b b e b b a b b d}}
+set half {b b a b b b b a b b}
+set unitRows [list [list d {*}$half c {*}$half d] [list d {*}$half e {*}$half d]]
+set columns [llength [lindex $unitRows 0]]
 set unitNets {a {ngate vss} b {pgate source} c {da_n vss} e {db_n source}}
 dict set tracks row0 {vss 1.1 source 1.8 pgate 2.5 ngate 3.2 da_n 3.9}
 dict set tracks row1 {db_n 6.67 ngate 7.37 pgate 8.07 source 8.77 vss 9.47}
 set count [dict create]
 for {set row 0} {$row < 2} {incr row} {
-    for {set column 0} {$column < 13} {incr column} {
+    for {set column 0} {$column < $columns} {incr column} {
         set kind [lindex $unitRows $row $column]
         dict incr count $kind
         set name xmn${kind}[dict get $count $kind]
@@ -218,7 +220,7 @@ for {set row 0} {$row < 2} {incr row} {
         gate $name [expr {$row == 0 ? "top" : "bottom"}]
     }
 }
-set coreRight [expr {13 * $unitPitch}]
+set coreRight [expr {$columns * $unitPitch}]
 
 # core rails out to the ties and the risers
 foreach row {row0 row1} {
@@ -234,7 +236,7 @@ hwire m2 [expr {$ngateX - 0.2}] $unitPitch $unitHeight 1.25
 via2 $ngateX $unitHeight
 
 # core source resistor, drawn upward from the core so that its length changes nothing else
-set coreLength 50
+set coreLength 24.4
 set resistorX -9.0
 place res_high_po_1p41 xrs $resistorX 0 l $coreLength guard 1
 set geometry(xrs) [dict create x0 $resistorX y0 0 width 2.54 height [expr {$coreLength + 5.29}]]
@@ -248,21 +250,20 @@ hwire m2 [expr {$returnX - 0.3}] $resistorMiddle $resistorTop 0.32
 vwire m2 $returnX 1.1 [expr {$resistorTop + 0.16}] 0.6
 reach row0 vss $returnX
 
-# pmos mirror, the diode xmp2 beside xmp1 between dummies
-# Both stay single w = 4 fingers like the amplifier's units. Halves of w = 2 fall in another model
-# bin and cut the amplifier's copies by 12%, and two units a side would double the core current.
+# pmos mirror, the diode units (a) and the units into ngate (b) in a common centroid between dummies
 set mirrorY 12.9
 dict set tracks mirror [dict create vdda [expr {$mirrorY + 1.15}] ngate [expr {$mirrorY + 1.83}] \
     pgate [expr {$mirrorY + 2.5}] bar [expr {$mirrorY + 0.465}]]
-set mirrorUnits {xmpd1 xmp1 xmp2 xmpd2}
+set mirrorUnits {{d xmpd1} {a xmp2a} {b xmp1a} {b xmp1b} {a xmp2b} {d xmpd2}}
 set column 0
-foreach name $mirrorUnits {
+foreach unit $mirrorUnits {
+    lassign $unit kind name
     fet pfet_01v8_lvt $name [expr {$column * $unitPitch}] $mirrorY 4 1
-    if {[string match xmpd* $name]} {
+    if {$kind eq "d"} {
         dummy $name [expr {$column == 0 ? "left" : "right"}]
         land mirror vdda [tie $name [expr {$column == 0 ? "left" : "right"}]]
     } else {
-        land mirror [expr {$name eq "xmp1" ? "ngate" : "pgate"}] [strip $name 1]
+        land mirror [expr {$kind eq "b" ? "ngate" : "pgate"}] [strip $name 1]
         land mirror vdda [strip $name 0]
         gate $name bottom
         reach mirror bar [middle $name]
@@ -444,7 +445,7 @@ vwire m3 $sourceX [expr {[dict get $tracks row0 source] - 0.2}] [expr {[dict get
 via2 $vssX [dict get $tracks row0 vss]
 
 # ports
-set rightEdge 55.0
+set rightEdge $coreRight
 foreach net {start start_b} {
     set y [dict get $tracks gates $net]
     reach gates $net $rightEdge
