@@ -36,17 +36,20 @@ READY at count 20.
      - Contents
    * - altref_bias
      - Beta multiplier (K = 4) with a res_high_po source resistor, a start-up with a landing
-       detector and a done latch, and the gate line decoupled to VDDA by 1 pF.
+       detector and a done latch that only the core's own current can set or hold, and the
+       gate line decoupled to VDDA by 1 pF. Drawn.
    * - altref_amp
-     - Input pair of pfet_01v8_lvt in weak inversion (four units a side), NMOS mirror load,
-       NMOS second stage with a 110 uA PMOS load, Cc of four 0.53 pF cap_mim_m3_1 units with a
-       1.7 kΩ nulling resistor, series switches in the tail and load, the hold switch of the
-       first-stage output and its replica charger. Drawn.
+     - Input pair of pfet_01v8_lvt in weak inversion (four units a side at l = 2 um),
+       nfet_01v8_lvt mirror load, nfet_01v8_lvt second stage with a PMOS load of 65 to 154 uA,
+       Cc of four 0.53 pF cap_mim_m3_1 units with a 1.7 kΩ nulling resistor, series switches in
+       the tail and load, the hold switch of the first-stage output and its replica charger.
+       Drawn.
    * - altref_div
      - Two strings of four 5 kΩ res_high_po units, interleaved with end dummies, and a 0.13 pF
        feed-forward capacitor across the upper string. Drawn.
    * - altref_pd
      - VDDA-level enable buffers, charger timing, gate-line parks and the VOUT discharge.
+       Drawn.
    * - altref_seq
      - Two-flop synchroniser, counter held at 20, registered enables and READY, all reset by
        EN low. Synthesised and routed on sky130_fd_sc_hd.
@@ -159,7 +162,7 @@ Wake-up
 Electrical characteristics
 --------------------------
 
-Every row is simulated in ngspice at four corners of process, supply and temperature. The
+Every row is simulated in ngspice at five corners of process, supply and temperature. The
 benches feed VREF through 10 kΩ, CLK and EN through 50 Ω with 1 ns edges, and load VOUT with
 2 pF. The wake, supply, output-error and start-up benches add 10 mV of 10 kHz ripple to VDDA,
 and the model bench runs from a clean supply.
@@ -186,6 +189,10 @@ and the model bench runs from a clean supply.
    * - ff_hot
      - ff
      - 1.98 V
+     - 125 °C
+   * - fs_hot_low
+     - fs, resistors and capacitors low
+     - 1.62 V
      - 125 °C
 
 The table below is written by ``make datasheet`` from the sign-off run of ``.ci/run`` on a
@@ -507,7 +514,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
      - Patch
      - Must fail
    * - core_resistor
-     - circuits/altref_bias.spice, the core's source resistor at four times its length
+     - layout/altref_bias.tcl, the core's source resistor drawn at four times its length
      - model_settle_time
    * - cc_quarter_damping, cc_quarter_phase_margin
      - layout/altref_amp.tcl, one of the four Cc units drawn

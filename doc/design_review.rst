@@ -589,8 +589,8 @@ which is finding 6, and the wiring takes the rest, chiefly at nd and on pgate.
        ss_cold the load (w = 88, nf = 22) carries 21.64 uA, and 22 fingers of 4 um 21.01 uA.
      - minor
      - None. The extraction is the intended form, since its finger width equals the bias's
-       reference unit (xmp2, w = 4). altref_bias has nf = 4 and nf = 16 devices in its
-       beta multiplier, so its corner currents will move the same way once it is drawn.
+       reference unit (w = 4). altref_bias is now drawn as well, with its beta multiplier's
+       multi-finger devices extracted finger by finger in the same way.
 
 The fix of finding 2 was checked with ``make layout`` and ``signoff run
 signoff/altref_amp.toml`` (DRC, LVS and pex pass, area 9300.5 um² as before), and the stb and
@@ -650,3 +650,84 @@ comparison of one device against its fingers were run by hand in ngspice and bat
 their scripts are not kept. Not run: the whole ``signoff run signoff/altrefbuffer.toml``, the
 startup and supply benches, mismatch samples of outerr, the planted faults after the fix, and
 any extraction with wire resistance, so no IR drop in the drawn core has been simulated.
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed once the amplifier and divider were simulated from their extraction.
+The review swept every process at both supply ends and both temperature ends, and read the
+start-up, the closed-loop step and the enables' edges at transistor level. Figures are from the
+benches of signoff/altrefbuffer.toml with every analog block extracted, unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 32 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At fs, 1.62 V, 125 °C the input pair had 61 mV across it (tail 0.732 V, mirror diode
+       0.671 V), the loop gain was 25.6 dB, PSRR at 10 kHz 24.0 dB against the 40 dB row, and
+       VOUT 1.186 V. ff at 1.62 V, 125 °C gave 37.9 dB and fs at 1.98 V, 125 °C 39.4 dB. The
+       crossing record had run no psrr and no skewed process hot at low supply.
+     - serious
+     - mirror, M6 and the charger's diode in nfet_01v8_lvt, the pair at l = 2 um with its 200
+       um² a side, the load at 150 um and l = 1.5 um (doc/failures.rst, "First stage out of
+       saturation when hot"). The pair keeps at least LEAST_VSD V, the first stage FS_GAIN dB and
+       the loop LOOP_GAIN dB at the five corners; PSRR at 10 kHz is at least PSRR_WORST dB.
+       Budgets for headroom and gain are held at every corner and crossing.
+     - rows loop_gain (five corners) and psrr_10k; stb figures pair_vsd_v and
+       first_stage_gain_db; fifth corner fs_hot_low; doc/crossings.log (42 crossings, psrr
+       at each)
+   * - Whether a pole-zero doublet sits beside the dominant closed-loop pole was unsettled. The
+       (6,4) fit of the pole record read the lowest pole at tt as a pair at 4.27 MHz beside a
+       zero at 4.30 MHz, and an independent fit of the same kind of response placed a pole and
+       a zero near 1.9 MHz at every corner, whose slow tail would be 0.2 to 0.9% of the step.
+     - serious
+     - Settled by simulation with ``make small-step``: a 10 mV step on VREF's source after
+       settling, the error on a log scale to 0.01%, and runs with the candidate nodes held or
+       removed. DOUBLET_TEXT
+     - doc/small_step.log and doc/small_step.png (outside CI); datasheet, Stability
+   * - In the startup bench's supply ramp at ss_cold the bias's done latch set at VDDA 0.885 V
+       with the core off, the starter was disabled, and the core started from leakage only
+       after the ramp ended. The bench read that as started.
+     - serious
+     - Every pull-down of the latch runs through a foot transistor gated by the core's ngate,
+       so the latch can be neither set nor held while the core is off, and a weak clear resets
+       it once the sense node reads the core off (doc/failures.rst). The startup bench prints
+       core_start_us, the time from the ramp's end to a working core. CORE_START_TEXT
+     - project row core_start (at most 1 us, five corners); rows bias_startup and
+       bias_startup_mismatch, bias extracted
+   * - VREF is kicked through its 10 kΩ source when en_bias rises, by 24 mV at tt, and leaves
+       0.1% for about 110 ns.
+     - minor
+     - The wake bench prints vref_kick_mv, and the datasheet states the kick beside VREF and
+       VOUT's step at en_bias in its operation section. No circuit change: the kick is VREF's
+       own source charging the pair's gates and the tap through 10 kΩ, and it has settled long
+       before READY. VREF_KICK_TEXT
+     - stretch row vref_kick (at most 0.6 mV), missed and listed in signoff/pending
+   * - Size comments and records no longer matched the circuit. The tail switch's comment said
+       under 10 mV, and several rows of this document named sizes and currents that had since
+       changed.
+     - minor
+     - Every size comment of altref_amp was read against an operating point of every device at
+       the five corners, schematic and extracted, and rewritten. The tail switch drops 5 to 27
+       mV at 6 to 15 uA on both netlists. Rows 2, 8, 9, 10 and 14 of the first table, row 1 of
+       the second reading and row 1 of the first cut were corrected or extended, and the first
+       extraction study is named as such.
+     - circuits/altref_amp.spice; this document
+   * - The README did not open with the design, the datasheet gave Iq at tt alone and no VDDD
+       current, a wrong PDK_ROOT failed late, a failing Magic run hid its log, measure.wake's
+       crossing errors did not name the trace, and a binary table raised a decoding error.
+     - minor
+     - README.md opens with the IP, its block diagram and its results. The datasheet gives Iq
+       at every corner (project row iq_on_every_corner) and VDDD power from the flow's report.
+       ``make`` stops with "no SKY130 kit under PDK_ROOT", a failing Magic run prints its log's
+       tail, crossing errors name their trace, and a non-UTF-8 or binary table is a
+       MeasurementError.
+     - tests ``test_crossing_error_names_the_trace``,
+       ``test_wake_names_the_trace_without_an_edge`` and
+       ``test_file_that_is_not_utf8_text_fails``; row iq_on_every_corner; flow figures vddd_power_slow_uw and
+       vddd_power_fast_uw

@@ -194,7 +194,9 @@ line. VOUT then led its slew at release by 0.102 V (200 um) and 0.11 V (320 um) 
 the bias drawn, against the 0.1 V of release_lead. The 150 um load at l = 1.5 um gives 0.072 V
 there (wake bench at the five corners). A replica charger diode of 10 fingers instead of 11,
 which precharges M6 harder, moved that figure by only 0.002 V, so the lead is set by the gate
-line's settling and not by the precharge level.
+line's settling and not by the precharge level. The bias core was doubled afterwards (see "Bias
+mirror without a common centroid"), which speeds the gate line as well and alone brought the
+200 um load's lead to 0.029 V at ss_cold. The 150 um load was kept for its margin.
 
 Ring straps of the power-down switches without metal1 enclosure
 ---------------------------------------------------------------
@@ -264,10 +266,12 @@ no longer holds the sense node low against the stack. The clear then fired, the 
 the latch set again, and the bias oscillated with a period of microseconds, so the model bench's
 output never settled. The foot is now an lvt device (w = 2 um, l = 0.5 um) and the clear a long,
 weak pfet (l = 4 um), so that a running core holds the latch against the clear and only a core
-that is off lets it go. Under that fault the model bench now gives t_model 1.45 us at tt (from
+that is off lets it go. Under that fault the model bench then gave t_model 1.45 us at tt (from
 ``signoff sim signoff/altrefbuffer.toml model`` on a patched copy, altref_bias extracted). At
 ss_cold the faulty amplifier barely regulates (VOUT 1.17 V at its operating point, M6's gate at
 0.33 V), and the bench's open-loop run finds no unity crossing, so that corner gives no value.
+With the resized amplifier and the doubled core of the next note, the fault gives 1.32 us at
+ff_hot and 1.89 us at fs_hot_low, and no value at tt, ss_cold and ss_hot for the same reason.
 
 Bias mirror without a common centroid
 -------------------------------------

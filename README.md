@@ -8,6 +8,45 @@ designed slew-then-settle: after release it slews at I_M/Cc, then settles as a l
 closed-loop damping is 1 or more at every corner. A sequencer on VDDD releases the bias start-up,
 the bias currents and the amplifier one clock apart and raises READY at count 20.
 
+```
+ VDDD                                         VDDA
+ CLK ──┐                                      VREF ──10k──►(+)
+ EN ───┤ altref_seq   en_start ─►┌───────────┐          altref_amp ──┬──► VOUT (2 pF)
+       │ (sync, count) en_bias ─►│ altref_pd │ park,  ┌──►(-)        │
+ READY◄┘               en_amp  ─►│           ├───────►│              │
+                                 └─────┬─────┘ hold   │  altref_div ◄┘
+                                       │ start        └── tap
+                                 ┌─────▼──────┐ pgate
+                                 │ altref_bias├──────────► tail, load, charger
+                                 └────────────┘
+```
+
+## Results
+
+`.ci/run` on a clean clone of commit aa14376 with an empty HOME passed on 2026-12-25 in 375 s:
+SIGNOFF PASS for altref_amp and altref_div, and SIGNOFF OPEN for altrefbuffer, whose one open
+item is the planted fault cc_quarter_phase_margin, which the phase margin row does not catch.
+Every row of the specification is met. The analog rows simulate altref_amp and altref_div from
+their extraction and altref_bias and altref_pd from their schematics, at tt, ss_cold, ss_hot
+and ff_hot. The datasheet has every row.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| wake_time | at most 2 us | 1.123 us | ss_cold |
+| phase_margin | at least 60 deg | 88.7 deg | ff_hot |
+| damping | at least 1 | 1.22 | ff_hot |
+| psrr_10k | at least 40 dB | 46.8 dB | ss_hot |
+| output_error | within 1.5% | -1.14% | tt, mean - 3 sigma of 30 samples |
+| iq_on | at most 250 uA | 123.8 uA | tt |
+| iq_off | at most 1 uA | 0.209 uA | ff_hot |
+| model_agreement | at most 15% | 8.7% | ff_hot |
+| model_settle_time (project row) | at most 1 us | 0.74 us | ss_cold |
+| sequencer_bench | no failed check | 0 of 23 | tt |
+| flow setup and hold slack | at least 0 | 0.155 ns (hold) | fast corner |
+| flow_routing | no violation | 0 | |
+
+altref_amp is 9300.5 um² and altref_div 1261.3 um².
+
 The reference manual is [doc/datasheet.rst](doc/datasheet.rst): pins, sequence, every row of the
 specification with its figures over the corners, the pole record, mismatch, crossings, the model,
 the sequencer's tests and flow, and the layouts.
@@ -42,32 +81,6 @@ The plot is `make wake`: the wake bench at tt with altref_amp and altref_div ext
 | altref_top | circuits/altref_top.sch | xschem top of the four blocks, netlisted to build/altref_top.spice |
 | altref_seq | rtl/altref_seq.sv | sequencer, taken through OpenROAD by flow/run.sh |
 | model | model/altref_amp.va | Verilog-A model of the amplifier for OpenVAF |
-
-## Results
-
-`.ci/run` on a clean clone of commit aa14376 with an empty HOME passed on 2026-12-25 in 375 s:
-SIGNOFF PASS for altref_amp and altref_div, and SIGNOFF OPEN for altrefbuffer, whose one open
-item is the planted fault cc_quarter_phase_margin, which the phase margin row does not catch.
-Every row of the specification is met. The analog rows simulate altref_amp and altref_div from
-their extraction and altref_bias and altref_pd from their schematics, at tt, ss_cold, ss_hot
-and ff_hot. The datasheet has every row.
-
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| wake_time | at most 2 us | 1.123 us | ss_cold |
-| phase_margin | at least 60 deg | 88.7 deg | ff_hot |
-| damping | at least 1 | 1.22 | ff_hot |
-| psrr_10k | at least 40 dB | 46.8 dB | ss_hot |
-| output_error | within 1.5% | -1.14% | tt, mean - 3 sigma of 30 samples |
-| iq_on | at most 250 uA | 123.8 uA | tt |
-| iq_off | at most 1 uA | 0.209 uA | ff_hot |
-| model_agreement | at most 15% | 8.7% | ff_hot |
-| model_settle_time (project row) | at most 1 us | 0.74 us | ss_cold |
-| sequencer_bench | no failed check | 0 of 23 | tt |
-| flow setup and hold slack | at least 0 | 0.155 ns (hold) | fast corner |
-| flow_routing | no violation | 0 | |
-
-altref_amp is 9300.5 um² and altref_div 1261.3 um².
 
 ## Benches
 
