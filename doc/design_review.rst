@@ -675,9 +675,10 @@ otherwise.
      - serious
      - mirror, M6 and the charger's diode in nfet_01v8_lvt, the pair at l = 2 um with its 200
        um² a side, the load at 150 um and l = 1.5 um (doc/failures.rst, "First stage out of
-       saturation when hot"). The pair keeps at least LEAST_VSD V, the first stage FS_GAIN dB and
-       the loop LOOP_GAIN dB at the five corners; PSRR at 10 kHz is at least PSRR_WORST dB.
-       Budgets for headroom and gain are held at every corner and crossing.
+       saturation when hot"). Over the 42 crossings of ``make crossings`` the pair keeps at
+       least 0.386 V (fs_hot_low), the first stage 35.7 dB and the loop 55.4 dB (ss_cold),
+       PSRR at 10 kHz is at least 64.5 dB (fs_hot_low) and VOUT stays within 0.03% of its
+       mean, so every budget for headroom and gain holds.
      - rows loop_gain (five corners) and psrr_10k; stb figures pair_vsd_v and
        first_stage_gain_db; fifth corner fs_hot_low; doc/crossings.log (42 crossings, psrr
        at each)
@@ -688,7 +689,13 @@ otherwise.
      - serious
      - Settled by simulation with ``make small-step``: a 10 mV step on VREF's source after
        settling, the error on a log scale to 0.01%, and runs with the candidate nodes held or
-       removed. DOUBLET_TEXT
+       removed. The doublet is real and is the bias gate line's pole. With the bias core at
+       5 uA a branch it lay at 1.6 to 2.0 MHz with 0.4 to 3.1% of the step; with the core
+       doubled it moved up to 2.6 to 2.9 MHz, close to the dominant pole, and at ss_cold and
+       ss_hot the fit no longer tells it apart. Holding pgate and ngate removes it. It costs no
+       settling: with the gate lines free 0.1% settling of the step is shorter at every corner
+       (333 ns against 380 ns held at tt, 517 ns against 641 ns at ss_cold), and the wake-up
+       rows keep their margin. No mend was made.
      - doc/small_step.log and doc/small_step.png (outside CI); datasheet, Stability
    * - In the startup bench's supply ramp at ss_cold the bias's done latch set at VDDA 0.885 V
        with the core off, the starter was disabled, and the core started from leakage only
@@ -697,7 +704,9 @@ otherwise.
      - Every pull-down of the latch runs through a foot transistor gated by the core's ngate,
        so the latch can be neither set nor held while the core is off, and a weak clear resets
        it once the sense node reads the core off (doc/failures.rst). The startup bench prints
-       core_start_us, the time from the ramp's end to a working core. CORE_START_TEXT
+       core_start_us, the time from the ramp's end to a working core. It is 0 at tt, ss_hot,
+       ff_hot and fs_hot_low and 0.138 us at ss_cold, and at most 0.138 us over the 42
+       crossings.
      - project row core_start (at most 1 us, five corners); rows bias_startup and
        bias_startup_mismatch, bias extracted
    * - VREF is kicked through its 10 kΩ source when en_bias rises, by 24 mV at tt, and leaves
@@ -706,7 +715,8 @@ otherwise.
      - The wake bench prints vref_kick_mv, and the datasheet states the kick beside VREF and
        VOUT's step at en_bias in its operation section. No circuit change: the kick is VREF's
        own source charging the pair's gates and the tap through 10 kΩ, and it has settled long
-       before READY. VREF_KICK_TEXT
+       before READY. The kick is 11.5 mV at ss_cold and is stated at every corner in the
+       datasheet.
      - stretch row vref_kick (at most 0.6 mV), missed and listed in signoff/pending
    * - Size comments and records no longer matched the circuit. The tail switch's comment said
        under 10 mV, and several rows of this document named sizes and currents that had since

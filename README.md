@@ -74,10 +74,10 @@ The plot is `make wake`: the wake bench at tt with altref_amp and altref_div ext
 
 | Block | Source | Contents |
 |---|---|---|
-| altref_bias | circuits/altref_bias.spice | beta multiplier with its start-up and landing detector |
+| altref_bias | circuits/altref_bias.spice, drawn in layout/altref_bias.tcl | beta multiplier with its start-up, landing detector and done latch |
 | altref_amp | circuits/altref_amp.spice, drawn in layout/altref_amp.tcl | Miller two-stage amplifier with its switches, hold switch and replica charger |
 | altref_div | circuits/altref_div.spice, drawn in layout/altref_div.tcl | feedback divider of interleaved res_high_po units with a feed-forward capacitor |
-| altref_pd | circuits/altref_pd.spice | enable buffers, charger timing, gate-line parks and the VOUT discharge |
+| altref_pd | circuits/altref_pd.spice, drawn in layout/altref_pd.tcl | enable buffers, charger timing, gate-line parks and the VOUT discharge |
 | altref_top | circuits/altref_top.sch | xschem top of the four blocks, netlisted to build/altref_top.spice |
 | altref_seq | rtl/altref_seq.sv | sequencer, taken through OpenROAD by flow/run.sh |
 | model | model/altref_amp.va | Verilog-A model of the amplifier for OpenVAF |
@@ -86,17 +86,19 @@ The plot is `make wake`: the wake bench at tt with altref_amp and altref_div ext
 
 | Bench | Source | What it runs |
 |---|---|---|
-| wake | benches/wake.sp, post `measure.wake` | whole macro with the sequencer in d_cosim (Verilator), EN rising 5 ns after a CLK edge |
-| stb | benches/stb.sp, post `measure.stb` | Tian's probe between the divider tap and the inverting input, then the closed-loop response for the damping fit |
+| wake | benches/wake.sp, post `measure.wake` | whole macro with the sequencer in d_cosim (Verilator), EN rising 5 ns after a CLK edge; also VREF's kick and VOUT's step at en_bias |
+| small_step | benches/small_step.sp, post `measure.small_step` | a 10 mV step on VREF's source after wake-up, less the same run without it, for `make small-step`; no row |
+| stb | benches/stb.sp, post `measure.stb` | Tian's probe between the divider tap and the inverting input, the loop gain, the pair's VSD and the first stage's gain, then the closed-loop response for the damping fit |
 | psrr | benches/psrr.sp | AC on VDDA with the enables high |
 | supply, outerr | benches/enable.sp | EN low, then the enables stepped high (outerr with 30 mismatch samples) |
-| startup | benches/startup.sp | VDDA ramped with en_start high, each release step, then a re-enable |
+| startup | benches/startup.sp | VDDA ramped with en_start high, the time from the ramp's end to a working core, each release step, then a re-enable |
 | model | `measure.model` | the model's parameters from the transistors, then model and transistors released together, at each corner |
 | logic | benches/logic.sh, benches/sequencer.sp | the Icarus reset and sequence test, then the sequencer in d_cosim (Verilator) around the model, self-checking |
 | flow | flow/run.sh | OpenROAD-flow-scripts on sky130_fd_sc_hd, slack at the slow and fast corners with a 5% derate |
 
 Runs outside CI, each recorded in doc/ with its generator named in its first line:
-`make crossings` (doc/crossings.log), `make stb-poles` (doc/stb_poles.log), `make model-sweep`
+`make crossings` (doc/crossings.log), `make stb-poles` (doc/stb_poles.log), `make small-step`
+(doc/small_step.log and doc/small_step.png), `make model-sweep`
 (doc/model_sweep.log) and `make psrr-core-off` (doc/psrr_core_held_off.log). `make datasheet`
 draws the datasheet's plots and writes its two tables from a sign-off run, and `make layout-png`
 and `make flow-png` draw the layout pictures.
