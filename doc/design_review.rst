@@ -69,7 +69,8 @@ First review of the plan
      - A tail-finger fault moves model and transistors together, so no row fails.
      - serious
      - a project row on model.t_model_us (1.0 us from release to 0.1%), and the model-moving
-       fault is the core resistor at four times its length
+       fault is the core resistor at a multiple of its length, now twice (doc/failures.rst,
+       "Core resistor fault that stops the loop")
      - row model_settle_time and fault ``core_resistor``, which now patches
        layout/altref_bias.tcl
    * - 9

@@ -310,3 +310,19 @@ With the resistor drawn at four times its new length (the core_resistor fault on
 the model bench gives t_model 1.32 us at ff_hot (1.36 us before the change) and 1.89 us at
 fs_hot_low. At tt, ss_cold and ss_hot its open-loop run finds no unity crossing, as it did at tt
 before the change, so those corners give no value.
+
+Core resistor fault that stops the loop
+---------------------------------------
+
+With the bias drawn, the core_resistor fault drew the source resistor at four times its length.
+In the CI run of 2064219 signoff did not count it as caught, because the model bench gave no
+figure at tt, ss_cold and ss_hot: the core then carries so little current that the second-stage
+load no longer supplies the divider's 30 uA, M6 is cut off, and the amplifier has no loop gain
+for the bench to take parameters from ("the loop gain does not cross 1 in the swept band"). At
+ff_hot and fs_hot_low the row missed (1.32 us and 1.89 us) but a row with runs that give no value
+is an error and not a catch. At three times the length tt and ss_cold still gave no value. At
+twice the length every corner gives a figure and model_settle_time misses at ss_cold (1.93 us)
+and ss_hot (1.15 us), with 0.96 us at tt, 0.58 us at ff_hot and 0.61 us at fs_hot_low, from
+``signoff sim signoff/altrefbuffer.toml model`` on patched copies. The fault now draws the
+resistor at twice its length, which is still a slip a designer can make and still moves the
+model's figures with the transistors'.
