@@ -671,7 +671,7 @@ otherwise.
      - Covered by
    * - At fs, 1.62 V, 125 °C the input pair had 61 mV across it (tail 0.732 V, mirror diode
        0.671 V), the loop gain was 25.6 dB, PSRR at 10 kHz 24.0 dB against the 40 dB row, and
-       VOUT 1.186 V. ff at 1.62 V, 125 °C gave 37.9 dB and fs at 1.98 V, 125 °C 39.4 dB. The
+       VOUT 1.186 V, with the amplifier and divider extracted. ff at 1.62 V, 125 °C gave 37.9 dB and fs at 1.98 V, 125 °C 39.4 dB. The
        crossing record had run no psrr and no skewed process hot at low supply.
      - serious
      - mirror, M6 and the charger's diode in nfet_01v8_lvt, the pair at l = 2 um with its 200
@@ -742,3 +742,10 @@ otherwise.
        ``test_wake_names_the_trace_without_an_edge`` and
        ``test_file_that_is_not_utf8_text_fails``; row iq_on_every_corner; flow figures vddd_power_slow_uw and
        vddd_power_fast_uw
+
+What was run for this table: ``make crossings`` at commit 2064219 (doc/crossings.log), ``make
+small-step`` and ``make stb-poles`` on the same circuits, the stb, wake, startup, supply and model
+benches through ``signoff sim`` at the five corners while the repairs were made, and ``.ci/run``
+on a clean clone of commit 140da7b. The operating points of every amplifier device were read
+with a scratch deck that is not kept, and the fault trials ran on patched copies of the project.
+Not run: any extraction with wire resistance, and the crossings with mismatch samples.

@@ -23,29 +23,36 @@ the bias currents and the amplifier one clock apart and raises READY at count 20
 
 ## Results
 
-`.ci/run` on a clean clone of commit aa14376 with an empty HOME passed on 2026-12-25 in 375 s:
-SIGNOFF PASS for altref_amp and altref_div, and SIGNOFF OPEN for altrefbuffer, whose one open
-item is the planted fault cc_quarter_phase_margin, which the phase margin row does not catch.
-Every row of the specification is met. The analog rows simulate altref_amp and altref_div from
-their extraction and altref_bias and altref_pd from their schematics, at tt, ss_cold, ss_hot
-and ff_hot. The datasheet has every row.
+`.ci/run` on a clean clone of commit 140da7b with an empty HOME passed on 2026-12-25 in 243 s:
+SIGNOFF PASS for altref_amp, altref_bias, altref_div and altref_pd, and SIGNOFF OPEN for
+altrefbuffer, whose open items are the planted fault cc_quarter_phase_margin, which the phase
+margin row does not catch, and two stretch rows that gate nothing (loop_gain_high, vref_kick).
+Every row of the specification and every project row is met. The analog rows simulate all four
+analog blocks from their capacitance-only extraction, at tt, ss_cold, ss_hot, ff_hot and
+fs_hot_low (fs, 1.62 V, 125 °C, passives low). The datasheet has every row.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| wake_time | at most 2 us | 1.123 us | ss_cold |
-| phase_margin | at least 60 deg | 88.7 deg | ff_hot |
-| damping | at least 1 | 1.22 | ff_hot |
-| psrr_10k | at least 40 dB | 46.8 dB | ss_hot |
-| output_error | within 1.5% | -1.14% | tt, mean - 3 sigma of 30 samples |
-| iq_on | at most 250 uA | 123.8 uA | tt |
-| iq_off | at most 1 uA | 0.209 uA | ff_hot |
-| model_agreement | at most 15% | 8.7% | ff_hot |
-| model_settle_time (project row) | at most 1 us | 0.74 us | ss_cold |
+| wake_time | at most 2 us | 1.21 us | ss_cold |
+| phase_margin | at least 60 deg | 87.0 deg | fs_hot_low |
+| damping | at least 1 | 1.26 | ff_hot |
+| psrr_10k | at least 40 dB | 64.5 dB | fs_hot_low |
+| output_error | within 1.5% | 0.81% | tt, mean + 3 sigma of 30 samples |
+| iq_on | at most 250 uA | 126.4 uA | tt (200.3 uA at ff_hot) |
+| iq_off | at most 1 uA | 0.248 uA | ff_hot |
+| model_agreement | at most 15% | 14.1% | fs_hot_low |
+| loop_gain (project row) | at least 54 dB | 55.4 dB | ss_cold |
+| core_start (project row) | at most 1 us | 0.138 us | ss_cold |
+| release_lead (project row) | within 0.1 V | 0.030 V | ss_hot |
+| model_settle_time (project row) | at most 1 us | 0.84 us | ss_cold |
 | sequencer_bench | no failed check | 0 of 23 | tt |
 | flow setup and hold slack | at least 0 | 0.155 ns (hold) | fast corner |
 | flow_routing | no violation | 0 | |
 
-altref_amp is 9300.5 um² and altref_div 1261.3 um².
+altref_amp is 10024 um², altref_bias 3865.1 um², altref_div 1261.3 um² and altref_pd 1261.4
+um². `make crossings` runs the stb, psrr, supply and startup benches at 42 crossings of the
+specification's ranges, outside CI, and doc/crossings.log holds no miss: PSRR at 10 kHz is at
+least 64.5 dB and the loop gain at least 55.4 dB at every one.
 
 The reference manual is [doc/datasheet.rst](doc/datasheet.rst): pins, sequence, every row of the
 specification with its figures over the corners, the pole record, mismatch, crossings, the model,
@@ -68,7 +75,15 @@ packages of the tools it misses and stops with the tool's name where no package 
 
 ![wake-up at tt](doc/wake_tt.png)
 
-The plot is `make wake`: the wake bench at tt with altref_amp and altref_div extracted.
+The plot is `make wake`: the wake bench at tt with every analog block extracted.
+
+## Layout
+
+The four analog blocks are drawn by the Magic scripts in layout/ and pass DRC, LVS and
+extraction in their own configurations (CI run of 140da7b). From the left: altref_amp,
+altref_bias, altref_div and altref_pd, drawn by `make layout-png`.
+
+<img src="doc/altref_amp_layout.png" alt="altref_amp layout" width="260"> <img src="doc/altref_bias_layout.png" alt="altref_bias layout" width="240"> <img src="doc/altref_div_layout.png" alt="altref_div layout" width="180"> <img src="doc/altref_pd_layout.png" alt="altref_pd layout" width="180">
 
 ## Sources
 
