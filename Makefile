@@ -47,7 +47,7 @@ endif
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 </dev/null \
 	  || { tail -n 30 $*.log >&2; exit 1; }

@@ -549,7 +549,8 @@ Layout
 ------
 
 The four analog blocks are drawn by short Magic Tcl scripts in layout/ that place the kit's
-device generators and draw every wire by hand. ``make layout`` writes their GDS into
+device generators and draw every wire by hand. altref_amp, altref_bias and altref_pd take their
+wire, via and pin commands from layout/draw.tcl. ``make layout`` writes their GDS into
 build/gds/, and ``make layout-png`` draws the pictures below with KLayout.
 
 .. list-table::

@@ -21,7 +21,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from .settling import settle_time
-from .waveform import MeasurementError, crossing, read_table, trace
+from .waveform import MeasurementError, crossing, locate, print_figures, read_table, trace
 
 LEVELS = {"1pct": 1e-2, "0p1pct": 1e-3, "0p01pct": 1e-4}
 PROBES = {"v(pgate)": "pgate", "v(ngate)": "ngate", "v(chg)": "chg",
@@ -36,15 +36,6 @@ FIT_RMS = 1e-6
 SMALLEST_MODE = 1e-4
 
 VARIANTS = ("cf_removed", "cf_doubled", "charger_removed", "lsrc_pgate_removed")
-
-
-def locate(name):
-    if os.path.exists(name):
-        return name
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder and os.path.exists(os.path.join(folder, name)):
-        return os.path.join(folder, name)
-    raise MeasurementError(f"{name}: no such file here or in SIGNOFF_DIR")
 
 
 def difference(table, flat, name, path):
@@ -336,12 +327,7 @@ def main(argv=None):
     except MeasurementError as error:
         print(f"measure.small_step: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        if not np.isfinite(value):
-            print(f"measure.small_step: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("measure.small_step", values)
 
 
 if __name__ == "__main__":

@@ -13,8 +13,7 @@ import sys
 import numpy as np
 
 from .poles import fit_dominant_pair
-from .waveform import MeasurementError, read_table, trace
-from .wake import locate
+from .waveform import MeasurementError, locate, read_table, trace
 
 
 def figures(table, path, fmax):

@@ -14,16 +14,7 @@ import sys
 import numpy as np
 
 from .settling import analyse_step
-from .waveform import MeasurementError, crossing, read_table, trace
-
-
-def locate(name):
-    if os.path.exists(name):
-        return name
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder and os.path.exists(os.path.join(folder, name)):
-        return os.path.join(folder, name)
-    raise MeasurementError(f"{name}: no such file here or in SIGNOFF_DIR")
+from .waveform import MeasurementError, crossing, locate, print_figures, read_table, trace
 
 
 def figures(table, path, logic_high):
@@ -89,12 +80,7 @@ def main(argv=None):
     except MeasurementError as error:
         print(f"measure.wake: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        if not np.isfinite(value):
-            print(f"measure.wake: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("measure.wake", values)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,8 @@
 """Reading ngspice wrdata tables."""
 
+import os
+import sys
+
 import numpy as np
 
 
@@ -78,3 +81,23 @@ def crossing(time, values, level, rising=True, after=None, name=None):
     where = f" of {name}" if name else ""
     since = "" if after is None else f" after {after:g} s"
     raise MeasurementError(f"no {sense} crossing{where} through {level:g}{since}")
+
+
+def locate(name):
+    """The file as named, or in signoff's run folder (SIGNOFF_DIR)."""
+    if os.path.exists(name):
+        return name
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder and os.path.exists(os.path.join(folder, name)):
+        return os.path.join(folder, name)
+    raise MeasurementError(f"{name}: no such file here or in SIGNOFF_DIR")
+
+
+def print_figures(program, values):
+    """Print name = value lines; a figure that is not finite is an error and prints nothing more."""
+    for name, value in values.items():
+        if not np.isfinite(value):
+            print(f"{program}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
