@@ -84,7 +84,7 @@ Pins
        kicked when en_bias rises, by 16.8 mV at tt, 11.5 mV at ss_cold, 18.4 mV at ss_hot,
        22.1 mV at ff_hot and 20.9 mV at fs_hot_low, and with a smaller kick at en_amp it is
        outside 0.1% of its source for 126 ns in all at tt (vref_kick_mv and vref_outside_ns of
-       the wake bench in the CI run of commit 140da7b, every analog block extracted). It has
+       the wake bench in the CI run of commit fcde044, every analog block extracted). It has
        settled long before READY. The stretch row vref_kick asks for 0.6 mV and is not met.
    * - VOUT
      - output
@@ -149,7 +149,7 @@ because the model assumes it.
 Between en_bias and en_amp the second-stage load already drives its current into VOUT, which
 the discharge switch still holds. VOUT therefore steps up when en_bias rises, by 65 mV at tt,
 45 mV at ss_cold, 122 mV at ss_hot, 98 mV at ff_hot and 138 mV at fs_hot_low (vout_bias_step_mv
-of the wake bench in the CI run of commit 140da7b, every analog block extracted), and the discharge
+of the wake bench in the CI run of commit fcde044, every analog block extracted), and the discharge
 switch pulls it back before en_amp.
 
 The bias core starts by itself once en_start is high. A starter pulls the core's gate line
@@ -207,7 +207,7 @@ and the model bench runs from a clean supply.
      - 125 °C
 
 The table below is written by ``make datasheet`` from the sign-off run of ``.ci/run`` on a
-clean clone of commit 140da7b with an empty HOME, on 2026-12-25 (CI time 243 s). Least and
+clean clone of commit fcde044 with an empty HOME, on 2026-12-25 (CI time 258 s). Least and
 greatest are taken over the corners a row runs at. For output_error they are the mean minus and
 plus three standard deviations of 30 mismatch samples at tt, and for bias_startup_mismatch the
 least and greatest of its 30 samples. Typical is the tt figure where the row has one. In rows
@@ -279,7 +279,7 @@ The damping row is fitted by measure.poles to the closed-loop response from the 
 input: the lowest order from (2,0) to (6,3) that reproduces it, with doublets within 1%
 cancelled, and the damping of the pair that holds the lowest pole.
 
-In the CI run of commit 140da7b the loop gain at 1 kHz is 55.4 dB (ss_cold) to 60.3 dB
+In the CI run of commit fcde044 the loop gain at 1 kHz is 55.4 dB (ss_cold) to 60.3 dB
 (ff_hot), against the project row loop_gain of 54 dB, and the unity-gain frequency is 1.70 MHz
 (ss_cold) to 3.44 MHz (ff_hot). The phase margin is 87.0 to 89.3 degrees and the gain margin
 16.2 dB (fs_hot_low) to 20.6 dB. The first stage gives 35.7 to 37.2 dB, the input pair keeps at
@@ -514,7 +514,7 @@ under load (doc/failures.rst). The reset test stays in Icarus, which has unknown
        5% derate, and then slack at each corner with that corner alone loaded.
 
 flow/run.sh takes the sequencer through OpenROAD-flow-scripts on a 60 µm by 60 µm die, in 54 s
-on two cores in the CI run of commit 140da7b. It gives 55 cells beside the tap and fill cells,
+on two cores in the CI run of commit fcde044. It gives 55 cells beside the tap and fill cells,
 with 10 flops, because synthesis merges the synchroniser's second stage with the en_start
 register, which has the same input and reset. The slow Liberty corner is ss at -40 °C and 1.60 V
 and the fast one ff at -40 °C and 1.95 V, the kit's nearest to the supply range. Each is timed
@@ -522,7 +522,7 @@ alone on the final layout with the flow's parasitics and a derate of 0.95 early 
 EN has a 10 ns bound to every reset pin and no removal check, because the flops other than the
 synchroniser's first stage keep their reset value until a clock after EN rises.
 
-.. list-table:: Flow results (the CI run of commit 140da7b)
+.. list-table:: Flow results (the CI run of commit fcde044)
    :header-rows: 1
 
    * - Figure
@@ -582,7 +582,7 @@ Each passes DRC in the kit's KLayout deck and in Magic's full rules, LVS against
 and capacitance-only extraction, in its own configuration (signoff/altref_amp.toml,
 signoff/altref_div.toml, signoff/altref_bias.toml, signoff/altref_pd.toml), and meets its own
 row there with its extraction. The areas are the figures lines of those runs in the CI run of
-commit 140da7b. The whole buffer is simulated with all four blocks extracted and the enable
+commit fcde044. The whole buffer is simulated with all four blocks extracted and the enable
 buffers from the kit's SPICE.
 
 .. image:: altref_amp_layout.png

@@ -746,6 +746,6 @@ otherwise.
 What was run for this table: ``make crossings`` at commit 2064219 (doc/crossings.log), ``make
 small-step`` and ``make stb-poles`` on the same circuits, the stb, wake, startup, supply and model
 benches through ``signoff sim`` at the five corners while the repairs were made, and ``.ci/run``
-on a clean clone of commit 140da7b. The operating points of every amplifier device were read
+on a clean clone of commit fcde044. The operating points of every amplifier device were read
 with a scratch deck that is not kept, and the fault trials ran on patched copies of the project.
 Not run: any extraction with wire resistance, and the crossings with mismatch samples.

@@ -23,10 +23,11 @@ the bias currents and the amplifier one clock apart and raises READY at count 20
 
 ## Results
 
-`.ci/run` on a clean clone of commit 140da7b with an empty HOME passed on 2026-12-25 in 243 s:
+`.ci/run` on a clean clone of commit fcde044 with an empty HOME passed on 2026-12-25 in 258 s:
 SIGNOFF PASS for altref_amp, altref_bias, altref_div and altref_pd, and SIGNOFF OPEN for
-altrefbuffer, whose open items are the planted fault cc_quarter_phase_margin, which the phase
-margin row does not catch, and two stretch rows that gate nothing (loop_gain_high, vref_kick).
+altrefbuffer, whose one open item is the planted fault cc_quarter_phase_margin, which the phase
+margin row does not catch. signoff/pending also lists two stretch rows that are not met and gate
+nothing (loop_gain_high, vref_kick).
 Every row of the specification and every project row is met. The analog rows simulate all four
 analog blocks from their capacitance-only extraction, at tt, ss_cold, ss_hot, ff_hot and
 fs_hot_low (fs, 1.62 V, 125 °C, passives low). The datasheet has every row.
@@ -80,7 +81,7 @@ The plot is `make wake`: the wake bench at tt with every analog block extracted.
 ## Layout
 
 The four analog blocks are drawn by the Magic scripts in layout/ and pass DRC, LVS and
-extraction in their own configurations (CI run of 140da7b). From the left: altref_amp,
+extraction in their own configurations (CI run of fcde044). From the left: altref_amp,
 altref_bias, altref_div and altref_pd, drawn by `make layout-png`.
 
 <img src="doc/altref_amp_layout.png" alt="altref_amp layout" width="260"> <img src="doc/altref_bias_layout.png" alt="altref_bias layout" width="240"> <img src="doc/altref_div_layout.png" alt="altref_div layout" width="180"> <img src="doc/altref_pd_layout.png" alt="altref_pd layout" width="180">
