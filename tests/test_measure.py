@@ -197,7 +197,7 @@ def test_garbled_line_fails_with_its_number():
         read_table(CASES / "garbled.dat")
 
 
-@pytest.mark.parametrize("name", ["binary.raw", "latin1.dat"])
+@pytest.mark.parametrize("name", ["binary_table.bin", "latin1.dat"])
 def test_file_that_is_not_utf8_text_fails(name):
     with pytest.raises(MeasurementError, match=f"{name}: not a text table"):
         read_table(CASES / name)

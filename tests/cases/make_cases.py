@@ -243,7 +243,7 @@ def main():
     write_small_step(HERE / "small_step_doublet")
 
     # a binary raw file, whose text header is followed by packed doubles
-    with open(HERE / "binary.raw", "wb") as handle:
+    with open(HERE / "binary_table.bin", "wb") as handle:
         handle.write((HEADER + "Variables: time v(vout)\nBinary:\n").encode())
         handle.write(np.array([0.0, 0.0, 1e-9, 0.6, 2e-9, 1.2]).astype(">f8").tobytes())
     # a table saved in Latin-1, with a micro sign in its header
