@@ -80,20 +80,14 @@ if abs(vout_v - 1.2) < 0.018
   let loop_deg = cph(loop)*180/pi
   meas ac ugf when loop_db=0 fall=1
   meas ac phase_at_ugf find loop_deg when loop_db=0 fall=1
-  meas ac f180 when loop_deg=-180 fall=1
   let pm_deg = 180 + phase_at_ugf
   let ugf_mhz = ugf*1e-6
   let dc_gain_db = loop_db[0]
   echo "pm_deg = $&pm_deg"
   echo "ugf_mhz = $&ugf_mhz"
   echo "loop_gain_db = $&dc_gain_db"
-  if f180 > 0
-    meas ac gain_at_f180 find loop_db at=f180
-    let gm_db = -gain_at_f180
-    echo "gm_db = $&gm_db"
-  end
 
-  * loop gain table for the datasheet
+  * loop gain table, for the gain margin and the datasheet
   set wr_singlescale
   set wr_vecnames
   wrdata loop.dat loop_db loop_deg
@@ -122,6 +116,17 @@ alter vpair_source dc = $pair_source
 alter vpair_drain dc = $pair_drain
 op
 let pair_gm_over_id = @m.xpair.msky130_fd_pr__pfet_01v8_lvt[gm]/@m.xpair.msky130_fd_pr__pfet_01v8_lvt[id]
+let pair_id_ua = abs(@m.xpair.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
 echo "pair_gm_over_id = $&pair_gm_over_id"
+echo "pair_id_ua = $&pair_id_ua"
+
+* the same copy with its gate swept up from the operating point until it is off, at the same
+* source and drain voltages, for gm/Id against drain current
+let gate_stop = $pair_source + 0.6
+set gate_stop = $&gate_stop
+dc vpair_gate $pair_gate $gate_stop 5m
+let pair_id = abs(@m.xpair.msky130_fd_pr__pfet_01v8_lvt[id])
+let pair_gm = @m.xpair.msky130_fd_pr__pfet_01v8_lvt[gm]
+wrdata gmid.dat pair_id pair_gm
 .endc
 .end

@@ -9,9 +9,10 @@ vddd vddd 0 dc {vdig}
 vref ref_source 0 dc 0.6
 rref ref_source vref 10k
 
-* 10 MHz clock, EN rising 5 ns after a clock edge, both through 50 ohm
+* 10 MHz clock, EN rising 5 ns after a clock edge and falling once the output has settled,
+* both through 50 ohm
 vclk clk_source 0 pulse(0 {vdig} 50n 1n 1n 49n 100n)
-ven en_source 0 pwl(0 0 1055n 0 1056n {vdig})
+ven en_source 0 pwl(0 0 1055n 0 1056n {vdig} 5500n {vdig} 5501n 0)
 rclk clk_source clk 50
 ren en_source en 50
 cclk clk 0 20f
@@ -40,7 +41,7 @@ cload vout 0 2p
 
 .control
 save v(vout) v(en) v(en_bias) v(en_amp) v(ready) v(vref) v(ref_source)
-tran 0.5n 5.5u 0 1n
+tran 0.5n 6u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(vout) v(en) v(en_bias) v(en_amp) v(ready) v(vref) v(ref_source)

@@ -11,7 +11,7 @@ from statistics import mean
 
 SOURCE = "signoff/altrefbuffer.toml"
 CONFIG = "corners/crossings.toml"
-LOG = "doc/crossings.log"
+LOG = "records/crossings.log"
 PARTIAL_LOG = "build/crossings/crossings.log"
 BENCHES = ["stb", "psrr", "supply", "startup"]
 

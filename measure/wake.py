@@ -1,10 +1,10 @@
 """Wake-up figures from the wake testbench's table.
 
-    python3 -m measure.wake FILE [--supply-trace NAME]
+    python3 -m measure.wake FILE [--logic-high V]
 
 FILE is read from $SIGNOFF_DIR when it is not found as given. Times are from EN rising
 at the EN pin; the step itself is analysed from the amplifier's release (en_amp at the
-analog top).
+analog top) up to EN falling, after which only VREF is read.
 """
 
 import argparse
@@ -33,21 +33,32 @@ def figures(table, path, logic_high):
     t_release = edge("v(en_amp)", t_en)
     t_ready = edge("v(ready)", t_en)
     t_bias = edge("v(en_bias)", t_en)
+    try:
+        t_off = crossing(time, trace(table, "v(en)", path), half, rising=False, after=t_release,
+                         name="v(en)")
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from error
 
-    # VREF against its source while the enables rise and after
-    awake = time >= t_en
-    kick = (trace(table, "v(vref)", path) - trace(table, "v(ref_source)", path))[awake]
+    # VREF against its source while the enables rise and after, then from EN falling
+    kick = trace(table, "v(vref)", path) - trace(table, "v(ref_source)", path)
+    awake = (time >= t_en) & (time < t_off)
+    falling = time >= t_off
+    if falling.sum() < 2:
+        raise MeasurementError(f"{path}: the record ends at EN falling")
     band = 1e-3 * float(np.mean(trace(table, "v(ref_source)", path)[awake]))
-    outside = np.abs(kick) > band
+    outside = np.abs(kick[awake]) > band
     span = np.flatnonzero(outside)
     span_ns = (time[awake][span[-1]] - time[awake][span[0]]) * 1e9 if span.size else 0.0
     outside_ns = float(np.sum(np.diff(time[awake])[outside[:-1] & outside[1:]])) * 1e9
+    rise_kick = float(np.max(np.abs(kick[awake])))
+    fall_kick = float(np.max(np.abs(kick[falling])))
 
     # VOUT while the load is on and the discharge switch still holds it
     held = (time >= t_bias) & (time < t_release)
     bias_step = float(np.max(vout[held]) - np.interp(t_bias, time, vout))
 
-    step = analyse_step(time, vout, t_release)
+    on = time < t_off
+    step = analyse_step(time[on], vout[on], t_release)
     return {
         "t_wake_us": (t_release - t_en + step.t_settle) * 1e6,
         "overshoot_pct": step.overshoot_pct,
@@ -60,7 +71,9 @@ def figures(table, path, logic_high):
         "ready_us": (t_ready - t_en) * 1e6,
         "release_us": (t_release - t_en) * 1e6,
         "fit_rms_pct": step.fit_rms * 100,
-        "vref_kick_mv": float(np.max(np.abs(kick))) * 1e3,
+        "vref_kick_mv": max(rise_kick, fall_kick) * 1e3,
+        "vref_rise_kick_mv": rise_kick * 1e3,
+        "vref_fall_kick_mv": fall_kick * 1e3,
         "vref_kick_span_ns": span_ns,
         "vref_outside_ns": outside_ns,
         "vout_bias_step_mv": bias_step * 1e3,

@@ -249,11 +249,34 @@ def test_vref_kick_and_the_output_step_at_en_bias(capsys):
     assert wake.main([str(CASES / "step_rise.dat")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     kick = make_cases.KICK
-    assert close(float(printed["vref_kick_mv"]), 1e3 * kick["vref_v"], 0.01)
+    assert close(float(printed["vref_rise_kick_mv"]), 1e3 * kick["vref_v"], 0.01)
+    assert close(float(printed["vref_fall_kick_mv"]), -1e3 * kick["fall_vref_v"], 0.01)
+    assert close(float(printed["vref_kick_mv"]), -1e3 * kick["fall_vref_v"], 0.01)
     outside = kick["tau"] * math.log(kick["vref_v"] / 0.6e-3)
     assert abs(float(printed["vref_kick_span_ns"]) - outside * 1e9) < 3
     assert abs(float(printed["vref_outside_ns"]) - outside * 1e9) < 3
     assert close(float(printed["vout_bias_step_mv"]), 1e3 * kick["vout_v"], 0.01)
+
+
+@pytest.mark.parametrize("fall_share", [0.25, 4.0])
+def test_vref_kick_is_the_larger_edge_in_either_order(fall_share):
+    table = read_table(CASES / "step_rise.dat")
+    kick = make_cases.KICK
+    source = table["v(ref_source)"]
+    off = table["time"] >= kick["off"]
+    table["v(vref)"] = np.where(off, source + fall_share * (table["v(vref)"] - source),
+                                table["v(vref)"])
+    printed = wake.figures(table, "step_rise.dat", 1.8)
+    fall = -fall_share * kick["fall_vref_v"]
+    assert close(printed["vref_fall_kick_mv"], 1e3 * fall, 0.01)
+    assert close(printed["vref_kick_mv"], 1e3 * max(fall, kick["vref_v"]), 0.01)
+
+
+def test_wake_needs_en_falling():
+    table = read_table(CASES / "step_rise.dat")
+    table["v(en)"] = np.where(table["time"] >= 10e-9, 1.8, 0.0)
+    with pytest.raises(MeasurementError, match="falling crossing of v\\(en\\)"):
+        wake.figures(table, "step_rise.dat", 1.8)
 
 
 # pole record at every fit order

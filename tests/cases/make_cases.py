@@ -80,19 +80,24 @@ def one_pole_step(omega_3=STEP["omega_3"], rho=STEP["slew_rate"], level=STEP["le
     return time, out, t_cross
 
 
-# VREF kicked at en_bias and back within 0.1% of 0.6 V after tau*ln(kick/0.6 mV)
-KICK = {"bias": STEP["start"] - 0.1e-6, "vref_v": 0.024, "tau": 30e-9, "vout_v": 0.064}
+# VREF kicked at en_bias and back within 0.1% of 0.6 V after tau*ln(kick/0.6 mV), and dipped
+# when EN falls near the end of the record
+KICK = {"bias": STEP["start"] - 0.1e-6, "vref_v": 0.024, "tau": 30e-9, "vout_v": 0.064,
+        "off": 4.3e-6, "fall_vref_v": -0.041}
 
 
 def controls(time, amplifier=True):
     """EN at 10 ns, en_bias a clock before the amplifier's release at the step's start, READY
-    at 2.2 us, and VREF kicked at en_bias."""
+    at 2.2 us, VREF kicked at en_bias, and everything low again from EN falling."""
     since = np.maximum(time - KICK["bias"], 0.0)
     vref = 0.6 + np.where(time >= KICK["bias"], KICK["vref_v"] * np.exp(-since / KICK["tau"]), 0.0)
-    return {"v(en)": np.where(time >= 10e-9, 1.8, 0.0),
-            "v(en_bias)": np.where(time >= KICK["bias"], 1.8, 0.0),
-            "v(en_amp)": np.where(amplifier & (time >= STEP["start"]), 1.8, 0.0),
-            "v(ready)": np.where(time >= 2.21e-6, 1.8, 0.0),
+    off = time >= KICK["off"]
+    vref = vref + np.where(off, KICK["fall_vref_v"] * np.exp(-(time - KICK["off"]) / KICK["tau"]),
+                           0.0)
+    return {"v(en)": np.where((time >= 10e-9) & ~off, 1.8, 0.0),
+            "v(en_bias)": np.where((time >= KICK["bias"]) & ~off, 1.8, 0.0),
+            "v(en_amp)": np.where(amplifier & (time >= STEP["start"]) & ~off, 1.8, 0.0),
+            "v(ready)": np.where((time >= 2.21e-6) & ~off, 1.8, 0.0),
             "v(vref)": vref, "v(ref_source)": np.full(time.shape, 0.6)}
 
 
