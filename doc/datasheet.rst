@@ -549,8 +549,10 @@ Layout
 ------
 
 The four analog blocks are drawn by short Magic Tcl scripts in layout/ that place the kit's
-device generators and draw every wire by hand. altref_amp, altref_bias and altref_pd take their
-wire, via and pin commands from layout/draw.tcl. ``make layout`` writes their GDS into
+device generators and draw every wire by hand. All four take their wire, via and pin commands
+from layout/draw.tcl. altref_amp and altref_pd also take their transistor commands from it
+(placement at the generator's finger pitch, gate bars, ring ties and dummies), and altref_bias
+draws its transistors with commands of its own. ``make layout`` writes their GDS into
 build/gds/, and ``make layout-png`` draws the pictures below with KLayout.
 
 .. list-table::

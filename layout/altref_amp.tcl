@@ -4,53 +4,10 @@ load altref_amp
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# kit transistor in its own guard ring, ring corner at x0 y0
-proc fet {device name x0 y0 w l nf} {
-    global geometry
-    place $device $name $x0 $y0 w $w l $l nf $nf guard 1
-    set bottom [expr {[string match p* $device] ? 0.83 : 0.785}]
-    set pitch [expr {$l + 0.29}]
-    set geometry($name) [dict create x0 $x0 y0 $y0 pitch $pitch nf $nf \
-        height [expr {$w + 2 * $bottom}] width [expr {1.14 + $nf * $pitch}] \
-        pad [expr {max($l - 0.04, 0.29)}]]
-}
-
-proc geo {name key} {
-    global geometry
-    return [dict get $geometry($name) $key]
-}
-
-proc strip {name k} {
-    return [expr {[geo $name x0] + 0.57 + $k * [geo $name pitch]}]
-}
-
 # drains on the inner strips, as the schematic's junction areas assume
 proc contact {name side y} {
     set first [expr {$side eq "drain"}]
     for {set k $first} {$k <= [geo $name nf]} {incr k 2} {via1 [strip $name $k] $y}
-}
-
-# gate bar along the bottom or top pads, with a via on each finger
-proc gate {name side {vias 1}} {
-    set y [expr {[geo $name y0] + ($side eq "bottom" ? 0.465 : [geo $name height] - 0.465)}]
-    set half [expr {[geo $name pitch] / 2.0}]
-    set x1 [expr {[strip $name 0] + $half - [geo $name pad] / 2.0}]
-    set x2 [expr {[strip $name [geo $name nf]] - $half + [geo $name pad] / 2.0}]
-    hwire m1 $x1 $x2 $y 0.32
-    if {!$vias} {return $y}
-    for {set k 0} {$k < [geo $name nf]} {incr k} {via1 [expr {[strip $name $k] + $half}] $y}
-    hwire m2 [expr {[strip $name 0] + $half - 0.16}] [expr {[strip $name [geo $name nf]] - $half + 0.16}] $y 0.32
-    return $y
-}
-
-# metal strap over the left or right edge of a guard ring
-proc tie {name side} {
-    set x [expr {[geo $name x0] + ($side eq "left" ? 0 : [geo $name width])}]
-    set y1 [expr {[geo $name y0] + 0.3}]
-    set y2 [expr {[geo $name y0] + [geo $name height] - 0.3}]
-    vwire m1 $x $y1 $y2 0.29
-    vwire mcon $x $y1 $y2 0.17
-    return $x
 }
 
 # input pair, ABBA over BAAB with dummies at the row ends (A is m1, B is m2)
@@ -67,7 +24,7 @@ for {set row 0} {$row < 2} {incr row} {
         fet pfet_01v8_lvt $name [expr {$pairX + $column * $pairPitch}] [expr {$pairY + $row * 26.66}] 25 2 1
         set y0 [geo $name y0]
         if {[string match pd* $name]} {
-            rect m1 [expr {[strip $name 0] - 0.115}] [expr {$y0 + 0.305}] [expr {[strip $name [geo $name nf]] + 0.115}] [expr {$y0 + 0.95}]
+            dummy $name none 0.95
             continue
         }
         set drain [expr {[string match m1* $name] ? "n1" : "nd"}]

@@ -1,20 +1,8 @@
+drc off
+snap internal
 load altref_div
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# square contact centred on a point
-proc via {layer x y {half 0.2}} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # unit row in the netlist's order
 set pitch 2.54
@@ -23,8 +11,7 @@ proc cx {i} { return [expr {1.27 + 2.54 * $i}] }
 
 set i 0
 foreach name $units {
-    box [expr {$i * $pitch}]um 0um [expr {$i * $pitch}]um 0um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name l 20.5
+    place res_high_po_1p41 $name [expr {$i * $pitch}] 0 l 20.5
     incr i
 }
 
@@ -33,7 +20,7 @@ foreach name $units {
 set pad_top 25.195
 set pad_bottom 0.595
 
-# metal2 tracks
+# m2 tracks
 set track_b2 {26.6 27.4}
 set track_tap {28.0 28.8}
 set track_vss {29.4 30.2}
@@ -41,15 +28,15 @@ set track_top {30.8 31.6}
 set track_bottom {-1.4 -0.6}
 
 proc stub {i y1 y2} {
-    rect metal1 [expr {[cx $i] - 0.3}] $y1 [expr {[cx $i] + 0.3}] $y2
+    rect m1 [expr {[cx $i] - 0.3}] $y1 [expr {[cx $i] + 0.3}] $y2
 }
 
 proc track {span x1 x2} {
-    rect metal2 $x1 [lindex $span 0] $x2 [lindex $span 1]
+    rect m2 $x1 [lindex $span 0] $x2 [lindex $span 1]
 }
 
 proc drop {i span} {
-    via via1 [cx $i] [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+    via1 [cx $i] [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
 }
 
 # upper ends
@@ -57,7 +44,7 @@ foreach {i span} [list 0 $track_vss 2 $track_tap 3 $track_b2 6 $track_b2 7 $trac
     stub $i $pad_top [lindex $span 1]
     drop $i $span
 }
-rect metal1 [cx 4] 23.6 [cx 5] 24.6
+rect m1 [cx 4] 23.6 [cx 5] 24.6
 track $track_b2 [expr {[cx 3] - 0.3}] [expr {[cx 6] + 0.3}]
 track $track_tap [expr {[cx 2] - 0.3}] [expr {[cx 8] + 0.3}]
 
@@ -68,8 +55,8 @@ foreach i {1 4 5 8} {
 }
 track $track_bottom [expr {[cx 1] - 0.3}] [expr {[cx 4] + 0.3}]
 track $track_bottom [expr {[cx 5] - 0.3}] [expr {[cx 8] + 0.3}]
-rect metal1 [cx 2] 1.2 [cx 3] 2.2
-rect metal1 [cx 6] 1.2 [cx 7] 2.2
+rect m1 [cx 2] 1.2 [cx 3] 2.2
+rect m1 [cx 6] 1.2 [cx 7] 2.2
 
 # substrate tap below the row
 set left -1.6
@@ -78,40 +65,40 @@ rect psubdiff [expr {$left + 0.1}] -3.0 [expr {$right - 0.1}] -2.2
 rect li [expr {$left + 0.15}] -2.95 [expr {$right - 0.15}] -2.25
 rect psubdiffcont [expr {$left + 0.3}] -2.685 [expr {$right - 0.3}] -2.515
 rect viali [expr {$left + 0.3}] -2.9 [expr {$right - 0.3}] -2.3
-rect metal1 $left -3.05 $right -2.15
+rect m1 $left -3.05 $right -2.15
 
 # vss frame and dummies
 foreach i {0 9} {
     stub $i -2.15 $pad_bottom
 }
-rect metal1 $left -3.05 [expr {$left + 0.6}] [lindex $track_vss 1]
-rect metal1 [expr {$right - 0.6}] -3.05 $right [lindex $track_vss 1]
+rect m1 $left -3.05 [expr {$left + 0.6}] [lindex $track_vss 1]
+rect m1 [expr {$right - 0.6}] -3.05 $right [lindex $track_vss 1]
 track $track_vss $left $right
-via via1 [expr {$left + 0.3}] 29.8
-via via1 [expr {$right - 0.3}] 29.8
+via1 [expr {$left + 0.3}] 29.8
+via1 [expr {$right - 0.3}] 29.8
 
 # feed-forward capacitor, top plate on top
 set cap_x 8.5
 set cap_y 32.5
-box ${cap_x}um ${cap_y}um ${cap_x}um ${cap_y}um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcf w 8 l 8
+place cap_mim_m3_1 xcf $cap_x $cap_y w 8 l 8
 
 stub 1 $pad_top [lindex $track_top 1]
 drop 1 $track_top
 track $track_top [expr {[cx 1] - 0.3}] 7.0
-rect metal3 6.0 30.8 7.0 35.7
-via via2 6.5 31.2 0.25
-via via3 6.5 35.2 0.25
-rect metal4 6.0 34.7 [expr {$cap_x + 1.5}] 35.7
+rect m3 6.0 30.8 7.0 35.7
+via2 6.5 31.2
+via3 6.5 35.2
+rect m4 6.0 34.7 [expr {$cap_x + 1.5}] 35.7
 
 # bottom plate down to the tap track
-rect metal3 12.0 28.0 13.0 [expr {$cap_y + 1.0}]
-via via2 12.5 28.4 0.25
+rect m3 12.0 28.0 13.0 [expr {$cap_y + 1.0}]
+via2 12.5 28.4
 
 # ports
-port_label top metal2 3.6 30.9 4.0 31.5
-port_label tap metal2 15.0 28.1 15.4 28.7
-port_label vss metal1 12.0 -2.9 12.4 -2.3
+pin top m2 3.6 30.9 4.0 31.5
+pin tap m2 15.0 28.1 15.4 28.7
+pin vss m1 12.0 -2.9 12.4 -2.3
 
-gds write altref_div
+select top cell
+gds write altref_div.gds
 quit -noprompt

@@ -4,59 +4,14 @@ load altref_pd
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# kit transistor in its own guard ring, ring corner at x0 y0
-# The generator spaces fingers at 0.48 um when l is under 0.19 um, so that their gate contacts
-# fit, and at l + 0.29 above that.
-proc fet {device name x0 y0 w l nf} {
-    global geometry
-    place $device $name $x0 $y0 w $w l $l nf $nf guard 1
-    set bottom [expr {[string match p* $device] ? 0.83 : 0.785}]
-    set pitch [expr {max($l + 0.29, 0.48)}]
-    set geometry($name) [dict create x0 $x0 y0 $y0 pitch $pitch nf $nf bottom $bottom \
-        height [expr {$w + 2 * $bottom}] width [expr {1.14 + $nf * $pitch}] \
-        pad [expr {max($l - 0.04, 0.29)}]]
-}
-
-proc geo {name key} {
-    global geometry
-    return [dict get $geometry($name) $key]
-}
-
-proc strip {name k} {
-    return [expr {[geo $name x0] + 0.57 + $k * [geo $name pitch]}]
-}
-
-proc middle {name} {
-    return [expr {[geo $name y0] + [geo $name height] / 2.0}]
-}
-
-# gate bar along the bottom or top pads, with a via on each finger
-proc gate {name side} {
-    set y [expr {[geo $name y0] + ($side eq "bottom" ? 0.465 : [geo $name height] - 0.465)}]
-    set half [expr {[geo $name pitch] / 2.0}]
-    set x1 [expr {[strip $name 0] + $half - [geo $name pad] / 2.0}]
-    set x2 [expr {[strip $name [geo $name nf]] - $half + [geo $name pad] / 2.0}]
-    hwire m1 $x1 $x2 $y 0.32
-    for {set k 0} {$k < [geo $name nf]} {incr k} {via1 [expr {[strip $name $k] + $half}] $y}
-    hwire m2 [expr {[strip $name 0] + $half - 0.16}] [expr {[strip $name [geo $name nf]] - $half + 0.16}] $y 0.32
-    return $y
-}
-
-# ring edges strapped in metal down or up to a supply rail
+# both ring edges strapped in metal down or up to a supply rail
 proc ties {name rail} {
-    set y0 [geo $name y0]
-    set y1 [expr {$y0 + [geo $name height]}]
-    foreach x [list [geo $name x0] [expr {[geo $name x0] + [geo $name width]}]] {
-        vwire mcon $x [expr {$y0 + 0.3}] [expr {$y1 - 0.3}] 0.17
-        vwire m1 $x [expr {min($rail, $y0 + 0.24)}] [expr {max($rail, $y1 - 0.24)}] 0.29
-    }
+    foreach side {left right} {tie $name $side 0.06 $rail}
 }
 
 # outer source strip joined to the left ring edge
 proc source_tie {name} {
-    set bottom [expr {[geo $name y0] + [geo $name bottom]}]
-    set top [expr {[geo $name y0] + [geo $name height] - [geo $name bottom]}]
-    rect m1 [expr {[geo $name x0] - 0.145}] $bottom [expr {[strip $name 0] + 0.115}] $top
+    rect m1 [expr {[geo $name x0] - 0.145}] [geo $name low] [expr {[strip $name 0] + 0.115}] [geo $name high]
 }
 
 # m3 riser from a point on m2 to a track, or on to a block edge
@@ -72,7 +27,7 @@ proc to_track {x y net} {
 }
 
 proc drain_stub {name x} {
-    set y [middle $name]
+    set y [middle_y $name]
     via1 [strip $name 1] $y
     hwire m2 [expr {min($x, [strip $name 1]) - 0.2}] [expr {max($x, [strip $name 1]) + 0.2}] $y 0.32
     return $y
@@ -170,8 +125,8 @@ riser $ngateX [drain_stub xm18 $ngateX] $bottomEdge
 set dischargeX [expr {9 * $columnPitch}]
 fet nfet_01v8 xm19 $dischargeX $nmosY 2 0.15 2
 ties xm19 $vssRail
-set bottom [expr {$nmosY + [geo xm19 bottom]}]
-set top [expr {$nmosY + [geo xm19 height] - [geo xm19 bottom]}]
+set bottom [geo xm19 low]
+set top [geo xm19 high]
 set right [expr {$dischargeX + [geo xm19 width]}]
 rect m1 [expr {$dischargeX - 0.6}] $vssRail [expr {$dischargeX + 0.145}] $top
 rect m1 [expr {$dischargeX - 0.145}] $bottom [expr {[strip xm19 0] + 0.115}] $top
@@ -180,7 +135,7 @@ rect m1 [expr {$right - 0.145}] $vssRail [expr {$right + 0.6}] $top
 set drainX [strip xm19 1]
 for {set y [expr {$bottom + 0.315}]} {$y < $top} {set y [expr {$y + 0.5}]} {via1 $drainX $y}
 rect m2 [expr {$drainX - 0.16}] [expr {$bottom + 0.155}] [expr {$drainX + 0.16}] [expr {$top - 0.025}]
-set voutY [middle xm19]
+set voutY [middle_y xm19]
 hwire m2 [expr {$drainX - 0.16}] $rightEdge $voutY 1.0
 set dischargeGateX [expr {$dischargeX - 0.8}]
 foreach side {bottom top} {
