@@ -13,6 +13,7 @@ import csv
 import glob
 import os
 import re
+import subprocess
 import sys
 import tomllib
 
@@ -451,13 +452,29 @@ def draw_model(curves, label, docdir, source):
     return save(figure, docdir, "datasheet_model.png", source)
 
 
+def run_label(run):
+    """The run folder inside the checkout that made it, with that checkout's commit, so that no
+    machine's own path goes into the documents."""
+    folder = os.path.abspath(run)
+    top = folder
+    while not os.path.exists(os.path.join(top, ".git")):
+        if top == os.path.dirname(top):
+            raise MeasurementError(f"{run}: not inside a git checkout, so its commit is unknown")
+        top = os.path.dirname(top)
+    result = subprocess.run(["git", "-C", top, "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True, check=False)
+    if result.returncode != 0:
+        raise MeasurementError(f"{run}: git gives no commit for {top}")
+    return f"{os.path.relpath(folder, top)} at commit {result.stdout.strip()}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.datasheet")
     parser.add_argument("runs", nargs="+", metavar="RUNDIR")
     parser.add_argument("docdir", metavar="DOCDIR")
     args = parser.parse_args(argv)
-    source = " and ".join(args.runs)
     try:
+        source = " and ".join(run_label(run) for run in args.runs)
         rows = spec_rows()
         wake = wake_data(args.runs)
         loop = loop_data(args.runs)
