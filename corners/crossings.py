@@ -13,7 +13,7 @@ SOURCE = "signoff/altrefbuffer.toml"
 CONFIG = "corners/crossings.toml"
 LOG = "records/crossings.log"
 PARTIAL_LOG = "build/crossings/crossings.log"
-BENCHES = ["stb", "psrr", "supply", "startup"]
+BENCHES = ["stb", "psrr", "supply", "startup", "noise"]
 
 # simulations at once, each on one core
 JOBS = int(os.environ.get("CROSSINGS_JOBS", "4"))
@@ -31,16 +31,19 @@ ROWS = {
     "stb": ["phase_margin", "damping"],
     "psrr": ["psrr_10k"],
     "supply": ["iq_off", "iq_on"],
-    "startup": ["bias_startup"],
+    "startup": ["bias_startup", "core_start"],
+    "noise": ["output_noise_10k"],
     "wake": ["wake_time", "wake_overshoot", "output_level", "release_lead"],
 }
 
-# headroom and gain budgets, judged here: figure, bench, least value
+# budgets of the plan, judged here: figure, bench, least or most, bound
 BUDGETS = [
-    ("pair_vsd_v", "stb", 0.2),
-    ("first_stage_gain_db", "stb", 34),
-    ("loop_gain_db", "stb", 54),
-    ("psrr_10k_db", "psrr", 46),
+    ("pair_vsd_v", "stb", "least", 0.2),
+    ("first_stage_gain_db", "stb", "least", 34),
+    ("loop_gain_db", "stb", "least", 54),
+    ("damping", "stb", "least", 1.1),
+    ("psrr_10k_db", "psrr", "least", 46),
+    ("noise_10k_nv", "noise", "most", 100),
 ]
 VOUT_BUDGET_PCT = 0.5
 
@@ -51,12 +54,15 @@ SUMMARY = [
     ("pair_vsd_v", "stb", "least", "budget at least 0.2"),
     ("first_stage_gain_db", "stb", "least", "budget at least 34"),
     ("pm_deg", "stb", "least", "row at least 60"),
-    ("damping", "stb", "least", "row at least 1"),
+    ("damping", "stb", "least", "row at least 1, budget at least 1.1"),
+    ("pair_wi_ratio", "stb", "least", "target at least 0.8, out of reach"),
     ("op_vout_v", "stb", "off mean", ""),
     ("iq_on_ua", "supply", "most", "row at most 250 (tt)"),
     ("iq_off_ua", "supply", "most", "row at most 1 (ff_hot)"),
     ("core_ua", "startup", "least", "row at least 1"),
-    ("core_start_us", "startup", "most", ""),
+    ("core_start_us", "startup", "most", "row at most 1"),
+    ("noise_10k_nv", "noise", "most", "row and budget at most 100"),
+    ("noise_uv_rms", "noise", "most", "stretch at most 150"),
     ("t_wake_us", "wake", "most", "row at most 2"),
     ("overshoot_pct", "wake", "most", "row at most 0.5"),
     ("vout_v", "wake", "off 1.2", "row 1.182 to 1.218"),
@@ -66,10 +72,11 @@ SUMMARY = [
 ]
 SHOWN = {
     "stb": ["op_vout_v", "loop_gain_db", "pair_vsd_v", "first_stage_gain_db", "ugf_mhz",
-            "pm_deg", "damping", "op_core_ua"],
+            "pm_deg", "damping", "pair_wi_ratio", "op_core_ua"],
     "psrr": ["psrr_10k_db", "psrr_1meg_db"],
     "supply": ["iq_off_ua", "iq_on_ua"],
     "startup": ["core_ua", "core_start_us"],
+    "noise": ["noise_10k_nv", "noise_1meg_nv", "noise_uv_rms"],
     "wake": ["t_wake_us", "overshoot_pct", "vout_v", "release_lead_v", "slew_v_per_us"],
 }
 
@@ -212,13 +219,15 @@ def record(bench, corner, run):
     for row in ROWS[bench]:
         if not rows.get(row, "").startswith("met"):
             miss(corner, bench, f"row {row} {rows.get(row, 'not printed')}")
-    for name, budget_bench, least in BUDGETS:
+    for name, budget_bench, end, bound in BUDGETS:
         if budget_bench != bench:
             continue
         if name not in figures:
             miss(corner, bench, f"budget {name} not printed")
-        elif not figures[name] >= least:
-            miss(corner, bench, f"budget {name} {figures[name]:.4g} (at least {least})")
+        elif end == "least" and not figures[name] >= bound:
+            miss(corner, bench, f"budget {name} {figures[name]:.4g} (at least {bound})")
+        elif end == "most" and not figures[name] <= bound:
+            miss(corner, bench, f"budget {name} {figures[name]:.4g} (at most {bound})")
 
 
 def number(value):
@@ -358,9 +367,10 @@ def main():
                           for name in SHOWN[bench])
         table.append(f"| {corner} | {bench} | {shown} | {judged[bench, corner]} |")
 
-    judging = ["Locked rows are judged by signoff, the budgets for headroom and gain by this script. "
-               "signoff also prints rows held at tt alone, because --corner replaces each row's "
-               "corners, and those are not judged here."]
+    judging = ["Rows are judged by signoff, the budgets of the plan (headroom, gain, damping, "
+               "PSRR and noise) by this script. The pair's weak-inversion ratio is printed and not "
+               "judged, because its target is out of reach. signoff also prints rows held at tt "
+               "alone, because --corner replaces each row's corners, and those are not judged here."]
     text = (header + [""] + summary + [""] + choice + [""] + ["misses:"] + (misses or ["none"])
             + [""] + judging + [""] + definitions + [""] + notes + [""] + table + [""] + log)
     path = PARTIAL_LOG if args.crossings else LOG
