@@ -10,9 +10,10 @@ Series switches leaked at ff_hot
 
 Series switches of pfet_01v8_lvt (at l = 0.35 um, the least length for that device) leak too
 much when off. With them the supply bench gave 1.06 uA with EN low at ff_hot, over the 1 uA row.
-The switches are regular-vt pfet_01v8 at l = 0.25 um (w = 20 um in the tail, 160 um in the load,
-24 um in the charger), sized for under 10 mV and 30 mV of drop at ss_cold, and the supply bench
-now gives 0.21 uA at ff_hot.
+The switches became regular-vt pfet_01v8 at l = 0.25 um (w = 20 um in the tail, 160 um in the
+load, 24 um in the charger), sized for under 10 mV and 30 mV of drop at ss_cold, and the supply
+bench then gave 0.21 uA at ff_hot. The load's switch was widened to 320 um when the load was
+lengthened for gain at high temperature (see the failure on loop gain below).
 
 Held first-stage output started near 0 V
 ----------------------------------------
