@@ -12,16 +12,16 @@ exponential mode of the error slower than the dominant one, with a small amplitu
 
 import argparse
 import os
-import re
 import shutil
-import subprocess
 import sys
 
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from . import ngspice
 from .settling import settle_time
-from .waveform import MeasurementError, crossing, locate, print_figures, read_table, trace
+from .waveform import (MeasurementError, crossing, labelled, locate, print_figures, read_table,
+                       trace)
 
 LEVELS = {"1pct": 1e-2, "0p1pct": 1e-3, "0p01pct": 1e-4}
 PROBES = {"v(pgate)": "pgate", "v(ngate)": "ngate", "v(chg)": "chg",
@@ -160,16 +160,6 @@ def load(folder_or_file, flat_name=None):
     return read_table(path), read_table(flat), path
 
 
-def labelled(items):
-    runs = []
-    for item in items:
-        label, separator, folder = item.partition("=")
-        if not separator or not label or not folder:
-            raise MeasurementError(f"{item}: expected LABEL=FOLDER")
-        runs.append((label, folder))
-    return runs
-
-
 # record
 
 COLUMNS = (("step_mv", "step_mv", ".4g"), ("t_1pct_ns", "t_1pct_ns", ".4g"),
@@ -251,14 +241,7 @@ def run_variant(name, source, target):
         text = variant(handle.read(), name)
     with open(os.path.join(target, "cells.spice"), "w") as handle:
         handle.write(text)
-    with open(os.path.join(target, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=target, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment, check=False)
-    with open(os.path.join(target, "run.log")) as log:
-        failed = re.search(r"^\s*(error|fatal)|aborted|timestep too small", log.read(),
-                           re.IGNORECASE | re.MULTILINE)
-    if result.returncode or failed:
-        raise MeasurementError(f"{target}: ngspice failed, see run.log")
+    ngspice.run_file("run", target, environment)
     return figures(*load(target))
 
 

@@ -93,6 +93,17 @@ def locate(name):
     raise MeasurementError(f"{name}: no such file here or in SIGNOFF_DIR")
 
 
+def labelled(items):
+    """(label, folder) pairs from LABEL=FOLDER arguments."""
+    runs = []
+    for item in items:
+        label, separator, folder = item.partition("=")
+        if not separator or not label or not folder:
+            raise MeasurementError(f"{item}: expected LABEL=FOLDER")
+        runs.append((label, folder))
+    return runs
+
+
 def print_figures(program, values):
     """Print name = value lines; a figure that is not finite is an error and prints nothing more."""
     for name, value in values.items():

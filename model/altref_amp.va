@@ -27,6 +27,7 @@ module altref_amp_model(inp, inn, out, en, vdd, vss);
     parameter real ven = 0.5 from (0:1);            // threshold as a share of vdd
     parameter real ven_width = 0.05 from (0:inf);
     parameter real rdis = 450 from (0:inf);
+    parameter real vhold = 0 from [0:inf);          // output and C_K held here while disabled
 
     real ud, e, ri, g2;
 
@@ -40,14 +41,14 @@ module altref_amp_model(inp, inn, out, en, vdd, vss);
         // first pole: i_d = I_M tanh(S u_d / I_M) into C_K with R_i beside it
         I(uc, vss) <+ -e * im * tanh(s * ud / im);
         I(uc, vss) <+ V(uc, vss) / ri + ck * ddt(V(uc, vss));
-        I(uc, vss) <+ (1 - e) * V(uc, vss) / rdis;
+        I(uc, vss) <+ (1 - e) * (V(uc, vss) - vhold) / rdis;
 
         // second pole: R-C of time constant tau2, driven without loading C_K
         g2 = 1e-3;
         I(ua, vss) <+ g2 * (V(ua, vss) - V(uc, vss)) + g2 * tau2 * ddt(V(ua, vss));
 
-        // follower, discharged to vss while disabled
+        // follower, held at vhold while disabled
         I(out, vss) <+ e * (V(out, vss) - V(ua, vss)) / rout;
-        I(out, vss) <+ (1 - e) * V(out, vss) / rdis;
+        I(out, vss) <+ (1 - e) * (V(out, vss) - vhold) / rdis;
     end
 endmodule

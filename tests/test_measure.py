@@ -281,7 +281,8 @@ def test_model_parameters_recover_a_two_pole_amplifier():
     s = 2j * np.pi * frequency
     gain = a0 / ((1 + s / (2 * np.pi * f1)) * (1 + s * tau2))
     table = {"frequency": frequency, "re": gain.real, "im": gain.imag}
-    printed = f"op_beta = 0.5\nop_core = 10e-6\nck = {ck}\nunit_gm = 25e-6\ntail_id = -9.5e-6\n"
+    printed = (f"op_beta = 0.5\nop_core = 10e-6\nck = {ck}\npair_gm = 100e-6\n"
+               "pair_id = -4.75e-6\ntail_id = -9.5e-6\n")
     parameters, loop = model.parameters_from(printed, table, "case")
     omega_t = a0 * 2 * np.pi * f1
     assert close(parameters["a0"], a0, 1e-3)
@@ -290,6 +291,7 @@ def test_model_parameters_recover_a_two_pole_amplifier():
     assert close(parameters["s"], omega_t * ck, 0.01)
     assert close(parameters["im"], 9.5e-6, 1e-9)
     assert close(loop["pair_gm"], 100e-6, 1e-9)
+    assert close(loop["pair_gm_over_id"], 100 / 4.75, 1e-9)
 
 
 def test_model_parameters_need_a_loop_crossing():
