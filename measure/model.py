@@ -277,6 +277,21 @@ def level_at_release(table, path, logic_high):
                            trace(table, "v(vout)", path)))
 
 
+def check_held(table, path, logic_high, vhold):
+    """The model's VOUT just before release must be its vhold, less the divider's share of rdis.
+
+    ngspice takes an unknown parameter on an OSDI model without a word, so a model compiled
+    before vhold existed would start from 0 V unseen.
+    """
+    time = trace(table, "time", path)
+    before = release_time(table, path, logic_high) - 5e-9
+    level = float(np.interp(before, time, trace(table, "v(vout_model)", path)))
+    if abs(level - vhold) > 0.05 * vhold + 1e-4:
+        raise MeasurementError(f"{path}: the model holds {level * 1e3:.3g} mV before release, not "
+                               f"vhold = {vhold * 1e3:.3g} mV (is build/altref_amp.osdi older "
+                               "than model/altref_amp.va?)")
+
+
 def card(parameters):
     return {name: f"{value:.6g}" for name, value in parameters.items()}
 
@@ -359,6 +374,8 @@ def main(argv=None):
         settle, t_stop = released("model_release.sp", "release",
                                   dict(common, **card(parameters)), folder, vdig, after,
                                   {"tran": "v(vout)", "model": "v(vout_model)"})
+        path = os.path.join(folder, "release.dat")
+        check_held(read_table(path), path, vdig, parameters["vhold"])
         swept = sweep(common, parameters, folder, vdig, after) if im_sweep else {}
     except MeasurementError as error:
         print(f"measure.model: {error}", file=sys.stderr)

@@ -82,7 +82,8 @@ def record(runs):
             f"{times[today]:.3g} us. The knee is at {knee_ratio:.3g} V "
             f"({times[ratios == knee_ratio][0]:.3g} us) and the sweep's best is "
             f"{times[best]:.3g} us at {ratios[best]:.3g} V, so today's point lies "
-            f"{placement(ratios[today], knee_ratio)}.")
+            f"{placement(ratios[today], knee_ratio)}. The sweep's last step shortens the "
+            f"time by {100 * (1 - times[-1] / times[-2]):.2g}%.")
     return "\n".join(lines + [""] + summary)
 
 
@@ -137,6 +138,9 @@ def plot(png, record_path, title):
         axes.axvline(ratios[knee_index], color=line.get_color(), linewidth=0.8, linestyle=":")
     axes.plot([], [], "ko", fillstyle="none", label="today's tail current")
     axes.plot([], [], "k:", linewidth=0.8, label="knee (within 10% of the best)")
+    ticks = [0.03, 0.05, 0.1, 0.2, 0.3, 0.6]
+    axes.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
+    axes.set_xticks([], minor=True)
     axes.set_xlabel("I_M / S (V)")
     axes.set_ylabel("0.1% settling from release (us)")
     axes.set_title(title, fontsize=10)

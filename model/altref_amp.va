@@ -11,16 +11,16 @@ module altref_amp_model(inp, inn, out, en, vdd, vss);
     electrical uc, ua;
 
     // input stage
-    // The defaults are the model bench's figures at tt with altref_amp and altref_div
-    // extracted (signoff sim of the model bench at tt, commit 63949ad), rounded. The model
-    // bench sets all five at each corner, and only the sequencer bench uses the defaults.
-    parameter real im = 9.64e-6 from (0:inf);       // current limit I_M
-    parameter real s = 94.1e-6 from (0:inf);        // transconductance S
-    parameter real a0 = 416 from (1:inf);           // open-loop gain A0
+    // The defaults are the model bench's figures at tt with every analog block extracted
+    // (signoff sim of the model bench at tt, commit bfcfba2), rounded. The model bench sets
+    // these five and vhold at each corner, and only the sequencer bench uses the defaults.
+    parameter real im = 9.44e-6 from (0:inf);       // current limit I_M
+    parameter real s = 75.8e-6 from (0:inf);        // transconductance S
+    parameter real a0 = 1734 from (1:inf);          // open-loop gain A0
     parameter real ck = 2.19e-12 from (0:inf);      // integrating capacitance C_K
 
     // second pole and follower
-    parameter real tau2 = 5.35e-9 from [0:inf);
+    parameter real tau2 = 6.16e-9 from [0:inf);
     parameter real rout = 10 from (0:inf);
 
     // enable and power-down discharge

@@ -199,3 +199,13 @@ def test_level_at_release_reads_vout_at_half_the_enable():
              "v(vout)": 0.012 + 1e5 * time}
     level = model.level_at_release(table, "case", 1.8)
     assert close(level, 0.012 + 1e5 * 249.5e-9, 1e-6)
+
+
+def test_a_model_that_ignores_vhold_is_refused():
+    time = np.linspace(0, 400e-9, 401)
+    table = {"time": time, "v(en_amp)": np.where(time >= 250e-9, 1.8, 0.0),
+             "v(vout_model)": np.where(time >= 250e-9, 0.5, 0.0)}
+    with pytest.raises(MeasurementError, match="older than model/altref_amp.va"):
+        model.check_held(table, "case", 1.8, 0.0165)
+    table["v(vout_model)"] = np.where(time >= 250e-9, 0.5, 0.01654)
+    model.check_held(table, "case", 1.8, 0.01673)
