@@ -326,3 +326,27 @@ and ss_hot (1.15 us), with 0.96 us at tt, 0.58 us at ff_hot and 0.61 us at fs_ho
 ``signoff sim signoff/altrefbuffer.toml model`` on patched copies. The fault now draws the
 resistor at twice its length, which is still a slip a designer can make and still moves the
 model's figures with the transistors'.
+
+Model bench read a pair unit that no longer exists
+--------------------------------------------------
+
+The model bench held a copy of the first cut's pair unit (w = 100 um, l = 0.5 um, nf = 4) and of
+the schematic's tail device at the circuit's terminal voltages, so its pair_gm_us read 3506 uS at
+fs_hot_low against 97.6 uS for today's four w = 25 um, l = 2 um units a side, and its I_M came
+from a single w = 8 um, nf = 2 device where the extraction has two w = 4 um fingers with other
+diffusion areas. The bench now finds the pair units (gate on inp, a terminal on tail) and the
+tail fingers (gate on pgate, between vdda and tsrc) in the netlist as simulated, counts the units
+a side and reads the devices themselves. At tt its gm/Id of 17.18 /V equals the stb bench's
+pair_gm_over_id. I_M moved by 1.1% at ss_cold and 0.8% at fs_hot_low, which moved
+settle_err_pct from 3.57% to 4.12% at ss_cold and from 14.13% to 13.78% at fs_hot_low before
+any other change. The figures are from ``signoff sim`` of the model bench at five corners at
+c5af00e and at bfcfba2 (the latter with the model's hold and the new fit switched off) and of
+the stb bench at tt, every analog block extracted.
+
+Model held at 0 V although vhold was set
+----------------------------------------
+
+After vhold was added to model/altref_amp.va, the model bench still started the model from
+0 V, because build/altref_amp.osdi had not been compiled again and ngspice takes an unknown
+parameter on an OSDI model without a warning. ``make model`` compiles it. The bench now fails
+when the model's VOUT just before release is not vhold.
