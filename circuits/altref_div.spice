@@ -16,5 +16,5 @@ xrd2 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ end dummy, carries no
 
 * feed-forward across string a: its zero partly cancels the pole of the tap with the input
 * pair's gate, so the far closed-loop poles stay real at ff_hot
-xcf top tap sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, a third of the pair's 0.37 to 0.43 pF at the tap, enough at ff_hot
+xcf top tap sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about a third of the pair's gate capacitance at the tap, enough to keep the far poles real
 .ends

@@ -1,8 +1,8 @@
 .subckt altref_pd vdda vss en_start en_bias en_amp pgate ngate vout start start_b bias_b amp_b chg chg_b
 
 * start and start_b
-xm1 start_b en_start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.5 for low leakage at ff_hot
-xm2 start_b en_start vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=0.5 because at l=0.15 a pfet leaks 0.27 uA/um at ff_hot
+xm1 start_b en_start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l = 0.5 for low leakage hot and fast
+xm2 start_b en_start vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l = 0.5 because a minimum-length pfet leaks too much hot and fast
 xm3 start start_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xm1
 xm4 start start_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for mobility
 
@@ -26,10 +26,10 @@ xm15 chg_p en_amp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.
 xm16 chg bias_b chg_p vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ doubled for the series pair
 
 * gate line parks
-xm17 pgate start vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off-state leak stays far below the 5 uA unit
+xm17 pgate start vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its off leakage stays far below a bias unit's current
 xm18 ngate start_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xm1
 
 * output discharge
-xm19 vout amp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ under 450 ohm at ss_hot, so the 65 to 154 uA load lifts vout by at most 0.14 V before en_amp
+xm19 vout amp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ low enough in resistance that the load's current lifts vout only slightly before en_amp
 
 .ends

@@ -187,13 +187,31 @@ def write_run(run, corners=RUN_CORNERS, samples=30):
     supply = np.logspace(2, 8, 121)
     psrr = 55 - 10 * np.log10(1 + (supply / 2e5) ** 2)
 
+    noise = 80e-9 * np.sqrt(1 + 1e3 / supply)
     for corner in corners:
+        folder = run_folder(run, "wake", corner)
         write_table("wake.dat", {"time": time, "v(vout)": vout, "v(en)": enable,
-                                 "v(en_amp)": enable, "v(ready)": enable},
-                    run_folder(run, "wake", corner))
+                                 "v(en_amp)": enable, "v(ready)": enable}, folder)
+        (folder / "post.log").write_text(
+            "t_wake_us = 0.899\nslew_v_per_us = 4.03\nrelease_lead_v = 0.0088\n"
+            "vout_bias_step_mv = 65\nvref_rise_kick_mv = 16.8\nvref_fall_kick_mv = 46.7\n")
+        folder = run_folder(run, "stb", corner)
         write_table("loop.dat", {"frequency": frequency, "loop_db": 20 * np.log10(abs(loop)),
-                                 "loop_deg": np.degrees(np.unwrap(np.angle(loop)))},
-                    run_folder(run, "stb", corner))
+                                 "loop_deg": np.degrees(np.unwrap(np.angle(loop)))}, folder)
+        (folder / "run.log").write_text(
+            "loop_gain_db = 58.35\nugf_mhz = 2.45\npm_deg = 88.3\nfirst_stage_gain_db = 36.6\n"
+            "pair_vsd_v = 0.673\ntail_vsd_v = 0.578\npair_gm_over_id = 17.18\n")
+        (folder / "post.log").write_text("damping = 1.437\ngm_db = 18.98\npair_wi_ratio = 0.586\n")
+        folder = run_folder(run, "startup", corner)
+        (folder / "run.log").write_text(
+            "core_ua = 19.6\ncore_start_us = 0\ncore_start_vdda_v = 1.41\n"
+            "core_at_bias_ratio = 1.05\n")
+        folder = run_folder(run, "noise", corner)
+        write_table("noise_density.dat", {"frequency": supply, "onoise_spectrum": noise,
+                                          "inoise_spectrum": noise / 2}, folder)
+        (folder / "post.log").write_text(
+            "noise_10k_nv = 83.9\nnoise_1meg_nv = 68.8\nnoise_uv_rms = 152.3\n"
+            "noise_10k_kit_resistor_share_pct = 10.4\nnoise_10k_reference_share_pct = 8.7\n")
         write_table("psrr.dat", {"frequency": supply, "psrr_db": psrr},
                     run_folder(run, "psrr", corner))
         folder = run_folder(run, "model", corner)
@@ -201,7 +219,8 @@ def write_run(run, corners=RUN_CORNERS, samples=30):
                                     "v(en_amp)": enable}, folder)
         (folder / "command.log").write_text(
             "settle_err_pct = 4.07\nt_model_us = 0.463\nt_tran_us = 0.445\nim_ua = 9.64\n"
-            "s_us = 94.1\na0 = 416\nck_pf = 2.19\ntau2_ns = 5.35\nslew_v_per_us = 4.41\n")
+            "s_us = 94.1\na0 = 416\nck_pf = 2.19\ntau2_ns = 5.35\nslew_v_per_us = 4.41\n"
+            "vhold_mv = 16.7\n")
 
     # the deck prints four decimals, and the row is judged on what was printed
     errors = np.round(np.linspace(-0.8, 0.3, samples), 4)
