@@ -35,7 +35,7 @@ xdiv vout tap 0 altref_div
 cload vout 0 2p
 
 .control
-save i(vsense) v(vout)
+save i(vsense) v(vout) v(vdda)
 tran 2n 20u
 * start and bias samples come one clock after their step, the time the sequencer allows
 * each sample is the mean over the 20 ns before it. vsense also carries the current of the gate
@@ -45,6 +45,7 @@ meas tran i_ramp avg i(vsense) from=11.93u to=11.95u
 meas tran i_bias avg i(vsense) from=12.075u to=12.095u
 meas tran i_amp avg i(vsense) from=13.98u to=14u
 meas tran i_restart avg i(vsense) from=18.075u to=18.095u
+meas tran i_at_bias avg i(vsense) from=18.08u to=18.1u
 meas tran i_rebias avg i(vsense) from=18.175u to=18.195u
 meas tran i_reamp avg i(vsense) from=19.98u to=20u
 let samples = vector(6)
@@ -61,12 +62,16 @@ echo "core_ua = $&core_ua"
 echo "core_after_ramp_ua = $&ramp_ua"
 echo "core_after_restart_ua = $&restart_ua"
 
+* core at en_bias on the re-enable, against the end of the record
+let core_at_bias_ratio = i_at_bias/i_reamp
+echo "core_at_bias_ratio = $&core_at_bias_ratio"
+
 * core start after the ramp
 * The core current is averaged over 20 ns against the decoupling capacitor's ringing, and its last
 * rise through half the settled value is counted from the ramp's end (zero if it came earlier).
 let half = max(i_ramp, i_reamp)/2
 set half = "$&half"
-linearize vsense#branch
+linearize vsense#branch v(vdda)
 let count = length(time)
 let index = vector(count - 10)
 let charge = integ(vsense#branch)
@@ -77,5 +82,11 @@ let last = vecmax(below*index)
 let delay = ends[last+1] - 10u
 let core_start_us = (delay + abs(delay))/2*1e6
 echo "core_start_us = $&core_start_us"
+
+* supply at the core's first rise through half the settled value
+let above = (mean ge $half)*(ends le 11.95u)
+let first = vecmin(index + count*(1 - above))
+let core_start_vdda_v = v(vdda)[first+10]
+echo "core_start_vdda_v = $&core_start_vdda_v"
 .endc
 .end
