@@ -35,11 +35,10 @@ xmsn sense ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 
 xmpre sense start vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ least size, only a switch
 
 * starter
-* The kick, the latch switch and the enable form one series path from pgate to vss, so it conducts
-* only while start is high, the sense node reads the core off and the done latch is clear.
-xmsd pgate sense kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick, long enough that pgate is not driven far past its settled level
-xmst kick done_b tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series switch, opens the kick once the latch sets, small drop against xmsd
-xmen tail start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series enable, open while start is low so nothing fights the park switches
+* enable in series, open while start is low so nothing fights the park switches
+xmst pgate done_b kick vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series switch, small against xmsd
+xmsd pgate sense kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so the kick stays weak against the core's diode
+xmen kick start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series switch, small against xmsd
 
 * landing detector
 * compares a unit of the diode with a unit of the degenerated device
@@ -61,7 +60,7 @@ xmft foot ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.
 xmclr done_b sense_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, it only has to beat xmft's leakage once the core is off
 xmip done done_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ inverter, twice the nfet for mobility
 xmin done done_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter, least size
-xmkp done_b done vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper, l = 4 so that xmset through xmft overrides it with the core at its settled current
+xmkp done_b done vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper, l = 1 so xmset overrides it
 xmkn done_b done foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper, l = 1 so xmrs overrides it
 
 * sense inverter

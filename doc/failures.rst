@@ -326,3 +326,66 @@ and ss_hot (1.15 us), with 0.96 us at tt, 0.58 us at ff_hot and 0.61 us at fs_ho
 ``signoff sim signoff/altrefbuffer.toml model`` on patched copies. The fault now draws the
 resistor at twice its length, which is still a slip a designer can make and still moves the
 model's figures with the transistors'.
+
+Bias starter as one series path
+-------------------------------
+
+The starter's latch switch xmst is a strong device in parallel with the weak kick xmsd, so pgate
+is pulled down hard until the done latch sets. ``signoff sim signoff/altrefbuffer.toml startup``
+at 6bc53ae with the starter as drawn at c5af00e, every analog block extracted, gives a
+core_at_bias_ratio of 1.79 (tt), 2.06 (ss_cold), 2.21 (ss_hot), 1.60 (ff_hot) and 1.81
+(fs_hot_low). A series path from pgate through the kick, the latch switch and the enable to vss
+was tried and not kept.
+
+With the kick at its old size (w = 0.42 um, l = 8 um) the done latch never set at tt. The trip
+node rose, but xmset could not pull done_b below 1.6 V against the keeper xmkp, because its path
+runs through xmft, whose gate is ngate. At the settled core ngate is 0.594 V and the latch needs
+0.653 V with xmkp at l = 1 um. The parallel starter only sets the latch because it drives ngate
+past that level. With the latch clear the detector and the keeper fight drew 25.3 uA in the
+settled state against 19.9 uA, and the core reached 0.13 of its settled current at en_bias. With
+xmkp at l = 4 um a DC sweep of xmset, xmft and xmkp puts the latch threshold at an ngate of
+0.563 V (tt), 0.603 V (ss_cold), 0.510 V (ss_hot), 0.513 V (ff_hot) and 0.535 V (fs_hot_low),
+31 to 40 mV under the settled ngate at each corner, and the latch then sets.
+
+Sizing the kick did not bring the core current at en_bias within 0.8 to 1.2 of its settled value.
+The table gives the ratio over the five corners for three kick lengths at w = 0.42 um, with xmkp
+at l = 4 um.
+
+==========  ================
+Kick l      Ratio at en_bias
+==========  ================
+2.5 um      0.33 to 2.19
+3 um        0.26 to 1.55
+3.5 um      0.21 to 1.07
+==========  ================
+
+pgate must fall 0.5 to 0.8 V across about 1.1 pF before the mirror conducts, ngate (about 1.4 pF)
+lags it, and the landing detector only trips once the core has passed its settled current, which
+takes some 30 ns at ss_cold. A kick fast enough for the slow corners drives pgate well past its
+settled level at tt and ff_hot, and a slower one has not started the core at ss_hot and
+fs_hot_low. An lvt xmsn, which drops the sense node sooner, gave 1.4 to 2.4 at tt and ss_cold.
+A pfet pushing current into ngate until the latch set gave 0.79 to 1.20, but at ss_cold and ss_hot
+the figure came from the push's own supply current while pgate was still 130 to 200 mV above its
+settled level. These figures are from ngspice runs of the startup deck as ``signoff sim`` wrote it
+at c5af00e, with the schematic bias in place of its extraction and the other blocks extracted.
+
+The series path was drawn with the kick at l = 3 um and passed DRC and LVS. At 1c46edd, every
+analog block extracted, ``signoff sim`` gave the figures below and failed release_lead at
+ss_cold (0.173 V against 0.1 V). With the kick at l = 2.5 um release_lead at ss_cold was 0.193 V.
+The starter was therefore left as drawn at c5af00e and the core_at_bias row is unmet.
+
+============  ==================  =============  =================  ===============
+Corner        core_at_bias_ratio  core_start_us  core_start_vdda_v  release_lead_v
+============  ==================  =============  =================  ===============
+tt            0.871               0              1.711              0.067
+ss_cold       0.561               0.84           1.626              0.173
+ss_hot        0.249               0              1.482              -0.019
+ff_hot        1.241               0              0.708              0.020
+fs_hot_low    0.354               0              0.688              0.028
+============  ==================  =============  =================  ===============
+
+The series path also starts the core later in the supply ramp at tt and ss_hot. During the ramp
+the sense node only reaches 0.45 to 0.57 V against xmsn's leakage, which cannot open xmsd through
+two more devices in series, while the parallel xmst is driven by done_b near VDDA. A cure needs a
+stop for the kick that follows pgate itself or a landing detector that trips before the settled
+current, and neither has been designed.

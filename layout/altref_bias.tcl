@@ -265,16 +265,14 @@ riser detector trip $tripX
 # start-up nmos, in rows of equal height, sources and drains down to the lower channel and gates
 # up to the middle one
 channel lower 19.6 {vss pgate kick da da_n trip db_n done_b foot done sense_b sense}
-# the starter's tail shares the pgate track, which ends at xmsd before the tail begins
-dict set tracks lower tail [dict get $tracks lower pgate]
 channel gates 30.8 {ngate start_b trip start done_b done sense sense_b}
 channel upper 38.9 {vdda sense sense_b done_b done}
 set logicY 26.4
 set x 0
 foreach group {
-    {0.42 {xmsd 3 kick pgate sense} {xmrt 0.15 vss trip start_b} {xmin 0.15 vss done done_b}
+    {0.42 {xmsd 8 kick pgate sense} {xmrt 0.15 vss trip start_b} {xmin 0.15 vss done done_b}
         {xmkn 1 foot done_b done} {xmsm 0.5 vss sense_b sense}}
-    {1 {xmsn 0.5 vss sense ngate} {xmst 0.15 kick tail done_b} {xmen 0.15 tail vss start}
+    {1 {xmsn 0.5 vss sense ngate} {xmst 0.15 kick pgate done_b} {xmen 0.15 vss kick start}
         {xmsa 0.15 da_n da done_b} {xmsb 0.15 db_n trip done_b} {xmset 0.15 foot done_b trip}}
     {2 {xmft 0.5 vss foot ngate nfet_01v8_lvt}}
 } {
@@ -297,7 +295,7 @@ set x 31.5
 set logicTopY 35.6
 set logicTopHeight 0
 foreach group {
-    {0.42 {xmpre 0.15 sense start} {xmclr 4 done_b sense_b} {xmkp 4 done_b done}}
+    {0.42 {xmpre 0.15 sense start} {xmclr 4 done_b sense_b} {xmkp 1 done_b done}}
     {0.84 {xmsp 0.5 sense_b sense} {xmip 0.15 done done_b}}
     {1 {xmrs 0.15 done_b start}}
 } {
