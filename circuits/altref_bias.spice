@@ -35,10 +35,11 @@ xmsn sense ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 
 xmpre sense start vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ least size, only a switch
 
 * starter
-* enable in series, open while start is low so nothing fights the park switches
-xmst pgate done_b kick vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series switch, small against xmsd
+* xmst and xmsd pull pgate down in parallel through the enable xmen. xmst is the strong path and
+* holds until the done latch sets, which drives the core past its settled current at first.
+xmst pgate done_b kick vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, so pgate falls fast until the latch sets
 xmsd pgate sense kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so the kick stays weak against the core's diode
-xmen kick start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series switch, small against xmsd
+xmen kick start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable in series with both, open while start is low so nothing fights the park switches
 
 * landing detector
 * compares a unit of the diode with a unit of the degenerated device
