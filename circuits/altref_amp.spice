@@ -20,18 +20,23 @@ xm2c nd inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=1 ad=7.25 as=7.25 
 xm2d nd inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ unit of m2
 
 * mirror load and hold switch
-xm3a nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ lvt holds nd at 0.51 to 0.57 V, 30 um2 a side for offset, l for gds
-xm3b nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m3
-xm3c nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m3
-xm3d nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m3
-xm4a n1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m4, matched to m3
-xm4b n1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m4
-xm4c n1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m4
-xm4d n1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m4
+* The mirror is the largest source of output noise at 10 kHz. Its low W/L cuts its gm against the
+* pair's, and with it the thermal share, while its area holds the flicker share. Narrower units
+* raise its VGS, which takes the pair's headroom and lifts nd above the level the charger holds it
+* at, so VOUT steps at release. Longer or wider units put more gate on nd, which lowers the
+* mirror pole and takes closed-loop damping.
+xm3a nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ lvt for the pair's headroom, 40 um2 a side for offset
+xm3b nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m3
+xm3c nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m3
+xm3d nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m3
+xm4a n1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m4, matched to m3
+xm4b n1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m4
+xm4c n1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m4
+xm4d n1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit of m4
 xsh n1 amp_b nd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off leakage under 0.1 fA at 125 C, 2 to 7 mV when holding
 
 * second stage
-xm6 out n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=1 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ lvt at 6 um fingers, 38 to 122 uA with n1 at most 10 mV below nd; 0.34 pF of gate on n1
+xm6 out n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=1 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ lvt at 6 um fingers, 38 to 122 uA with n1 up to 27 mV below nd; 0.34 pF of gate on n1
 * l = 1.5 for gds, and no longer, because the load's gate area slows the bias line and VOUT then
 * leads its slew at release at ss_cold. At fs_hot_low the load sits 0.41 V from vdda against a
 * vdsat of 0.30 V, and its 36 uS there sets the second stage's gain beside the divider's 25 uS.

@@ -326,3 +326,42 @@ and ss_hot (1.15 us), with 0.96 us at tt, 0.58 us at ff_hot and 0.61 us at fs_ho
 ``signoff sim signoff/altrefbuffer.toml model`` on patched copies. The fault now draws the
 resistor at twice its length, which is still a slip a designer can make and still moves the
 model's figures with the transistors'.
+
+Output noise over its row at ss_hot
+-----------------------------------
+
+With every block extracted, the noise bench gave 100.56 nV/rtHz at 10 kHz at ss_hot, over the
+100 nV/rtHz of output_noise_10k, and 79.3 to 92.5 nV/rtHz at the other corners. At 10 kHz the
+mirror (M3 and M4) made 56.4% of the output noise power, 40.0% as thermal noise and 16.4% as
+flicker, and the input pair 24.6%. The mirror's thermal noise follows its gm, and its flicker
+noise its gm squared over its gate area.
+
+The mirror units went from w = 2.5 um, l = 3 um to w = 2.5 um, l = 4 um. The lower W/L cuts the
+mirror's gm and the longer gate adds area, so at ss_hot its thermal power fell 8% and its flicker
+power 23%, and the mirror now makes 53.0% of the output noise power. The units were also tried
+at w = 2 um, l = 4 um, which gave nearly the same noise. There the mirror's higher VGS put nd
+33 to 52 mV above n1, against 19 to 27 mV at w = 2.5 um and at most 9.4 mV before. The charger
+holds nd at n1's level, so VOUT stepped further at release and release_lead reached -0.089 V at
+fs_hot_low. The wider unit costs 0.021 of damping at ff_hot against the narrower one.
+
+The drawn mirror keeps its common centroid and end dummies in rows 6 um longer, and the block's
+area is 10691 um² in ``signoff run signoff/altref_amp.toml``, which passes.
+
+The figures below are from ``signoff sim signoff/altrefbuffer.toml stb psrr noise --corner
+tt,ss_cold,ss_hot,ff_hot,fs_hot_low`` and the wake bench at the same corners, with altref_amp,
+altref_div, altref_pd and altref_bias extracted, before the change, at w = 2 um and after it. The
+noise shares are from the same noise runs at ss_hot, and the n1 to nd gaps from the stb
+benches' operating points.
+
+====================================  =========  ===============  =========  ================
+Figure                                Before     w = 2, l = 4     After      Bench and corner
+====================================  =========  ===============  =========  ================
+output noise at 10 kHz (nV/rtHz)      100.56     97.05            96.93      noise, ss_hot
+output noise, 10 Hz to 10 MHz (uV)    185.64     177.95           181.90     noise, highest
+least damping                         1.256      1.163            1.142      stb, ff_hot
+least phase margin (deg)              86.95      85.83            85.51      stb, fs_hot_low
+least loop gain (dB)                  55.355     56.143           55.930     stb, ss_cold
+least pair VSD (V)                    0.386      0.337            0.363      stb, fs_hot_low
+least PSRR at 10 kHz (dB)             64.53      60.31            63.04      psrr, fs_hot_low
+release lead (V)                      0.0037     -0.0891          -0.0500    wake, fs_hot_low
+====================================  =========  ===============  =========  ================

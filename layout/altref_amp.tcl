@@ -81,14 +81,19 @@ set mirrorX 2.61
 set mirrorY 2
 set mirrorRows {{dummy m3a m4a m4b m3b dummy} {dummy m4c m3c m3d m4d dummy}}
 set mirrorTrack {gate 0.465 nd 0.945 vss 1.535 n1 2.125}
-set mirrorPitch 4.43
-set mirrorRow 4.07
+set mirrorWidth 2.5
+set mirrorLength 4
+# neighbouring units share a guard ring edge
+set mirrorUnit [fet_geometry nfet_01v8_lvt 0 0 $mirrorWidth $mirrorLength]
+set mirrorPitch [dict get $mirrorUnit width]
+set mirrorRow [dict get $mirrorUnit height]
 set dummyCount 0
 for {set row 0} {$row < 2} {incr row} {
     for {set column 0} {$column < 6} {incr column} {
         set name [lindex $mirrorRows $row $column]
         if {$name eq "dummy"} {set name nd[incr dummyCount]}
-        fet nfet_01v8_lvt $name [expr {$mirrorX + $column * $mirrorPitch}] [expr {$mirrorY + $row * $mirrorRow}] 2.5 3 1
+        fet nfet_01v8_lvt $name [expr {$mirrorX + $column * $mirrorPitch}] [expr {$mirrorY + $row * $mirrorRow}] \
+            $mirrorWidth $mirrorLength 1
         set y0 [geo $name y0]
         if {[string match nd* $name]} {
             rect m1 [expr {[strip $name 1] - 0.3}] [expr {$y0 + 0.395}] [expr {[strip $name 1] + 0.115}] [expr {$y0 + 0.9}]
@@ -135,7 +140,7 @@ foreach row {0 1} {
 }
 vwire m3 $ndX [expr {$mirrorY + 0.2}] [expr {$pairY + 26.66 + [dict get $pairTrack nd] + 0.3}] 0.6
 vwire m3 $n1X [expr {$mirrorY + 1.9}] [expr {$pairY + 26.66 + [dict get $pairTrack n1] + 0.3}] 0.6
-vwire m3 $vssX [expr {$mirrorY + 1.2}] [expr {$mirrorY + $mirrorRow + 1.835}] 0.6
+vwire m3 $vssX [expr {$mirrorY + 1.2}] [expr {$mirrorY + $mirrorRow + [dict get $mirrorTrack vss] + 0.3}] 0.6
 
 # hold switch beside the mirror, between nd and n1
 fet nfet_01v8 xsh $holdX $mirrorY 4 0.15 1
@@ -376,7 +381,7 @@ netlabel tsrc m2 3.5 $tsrcY
 netlabel tail m3 $tailX 50
 netlabel n1 m3 $n1X 30
 netlabel nd m3 $ndX 30
-netlabel nc m4 32.0 $ncY
+netlabel nc m4 [expr {$rzX + 1.0}] $ncY
 netlabel lsrc m2 [expr {[tie xsl left] - 0.8}] [expr {$loadY + 2.0}]
 netlabel rsrc m2 23.6 $rsrcY
 netlabel rd m3 $rdX -15

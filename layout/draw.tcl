@@ -61,11 +61,16 @@ proc fet {device name x0 y0 w l {nf 1} {pads both}} {
     set top [expr {$pads ne "bottom"}]
     set bottom [expr {$pads ne "top"}]
     place $device $name $x0 $y0 w $w l $l nf $nf guard 1 topc $top botc $bottom
+    set geometry($name) [fet_geometry $device $x0 $y0 $w $l $nf $pads]
+}
+
+# what fet records for a device, without drawing it
+proc fet_geometry {device x0 y0 w l {nf 1} {pads both}} {
     set contacted [expr {[string match p* $device] ? 0.83 : 0.785}]
-    set low [expr {$bottom ? $contacted : 0.475}]
-    set high [expr {$top ? $contacted : 0.475}]
+    set low [expr {$pads ne "top" ? $contacted : 0.475}]
+    set high [expr {$pads ne "bottom" ? $contacted : 0.475}]
     set pitch [expr {$nf > 1 ? max($l + 0.29, 0.48) : $l + 0.29}]
-    set geometry($name) [dict create x0 $x0 y0 $y0 l $l nf $nf pitch $pitch \
+    return [dict create x0 $x0 y0 $y0 l $l nf $nf pitch $pitch \
         width [expr {1.14 + $nf * $pitch}] height [expr {$w + $low + $high}] \
         low [expr {$y0 + $low}] high [expr {$y0 + $low + $w}] pad [expr {max($l - 0.04, 0.29)}]]
 }
