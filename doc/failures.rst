@@ -365,3 +365,10 @@ least pair VSD (V)                    0.386      0.337            0.363      stb
 least PSRR at 10 kHz (dB)             64.53      60.31            63.04      psrr, fs_hot_low
 release lead (V)                      0.0037     -0.0891          -0.0500    wake, fs_hot_low
 ====================================  =========  ===============  =========  ================
+
+The lower mirror pole also moves the cc_quarter fault. With one Cc unit drawn the stb bench now
+gives 59.18 deg at ff_hot and 59.73 deg at fs_hot_low (67.4 to 71.6 deg elsewhere), so
+phase_margin catches cc_quarter_phase_margin and its row left signoff/pending. These figures and
+the fault's damping of 0.369 to 0.568 are from ``signoff run -j 2 signoff/altrefbuffer.toml --only
+faults`` with every block extracted, in which charger_off still gives release_lead 0.132 V at
+ss_cold.
