@@ -415,6 +415,16 @@ two more devices in series, while the parallel xmst is driven by done_b near VDD
 stop for the kick that follows pgate itself or a landing detector that trips before the settled
 current, and neither has been designed.
 
+A landing detector that trips earlier was tried next, with the parallel starter as drawn. The
+detector's copy xmmb was widened from w = 1 um to 1.5, 2 and 2.5 um against the four diode units
+of xmma, so that trip rises while the degenerated unit still carries more of the diode unit's
+current. The core at en_bias stayed at 1.43 to 1.79 of its settled current at w = 2.5 um against
+1.44 to 1.79 at w = 1 um (``signoff sim`` of the startup bench at the five corners with every
+block from its schematic, scratch configurations not kept). The overshoot is therefore not the
+detector's delay. It is the gate line already driven far past its settled level when the latch
+sets, and the core's own loop takes longer than a clock to bring it back. The copy stays at
+w = 1 um.
+
 Output noise over its row at ss_hot
 -----------------------------------
 

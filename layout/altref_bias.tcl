@@ -4,61 +4,6 @@ load altref_bias
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# one-finger kit transistor in its own guard ring, ring corner at x0 y0; pads names the sides
-# that carry a gate contact, and a side without one lies 0.475 um from the ring
-proc fet {device name x0 y0 w l {pads both}} {
-    global geometry
-    set top [expr {$pads ne "bottom"}]
-    set bottom [expr {$pads ne "top"}]
-    place $device $name $x0 $y0 w $w l $l nf 1 guard 1 topc $top botc $bottom
-    set contacted [expr {[string match p* $device] ? 0.83 : 0.785}]
-    set low [expr {$bottom ? $contacted : 0.475}]
-    set high [expr {$top ? $contacted : 0.475}]
-    set geometry($name) [dict create x0 $x0 y0 $y0 l $l width [expr {1.43 + $l}] \
-        height [expr {$w + $low + $high}] low [expr {$y0 + $low}] high [expr {$y0 + $low + $w}]]
-}
-
-proc geo {name key} {
-    global geometry
-    return [dict get $geometry($name) $key]
-}
-
-proc strip {name k} {
-    return [expr {[geo $name x0] + 0.57 + $k * ([geo $name l] + 0.29)}]
-}
-
-proc middle {name} {
-    return [expr {[geo $name x0] + [geo $name width] / 2.0}]
-}
-
-# gate bar over the bottom or top pad, with a via to metal 2
-proc gate {name side} {
-    set y [expr {[geo $name y0] + ($side eq "bottom" ? 0.465 : [geo $name height] - 0.465)}]
-    set pad [expr {max([geo $name l] - 0.04, 0.29)}]
-    hwire m1 [expr {[middle $name] - $pad / 2.0}] [expr {[middle $name] + $pad / 2.0}] $y 0.32
-    via1 [middle $name] $y
-    hwire m2 [expr {[middle $name] - 0.16}] [expr {[middle $name] + 0.16}] $y 0.32
-    return $y
-}
-
-# metal strap over the left or right edge of a guard ring
-proc tie {name side} {
-    set x [expr {[geo $name x0] + ($side eq "left" ? 0 : [geo $name width])}]
-    set y1 [expr {[geo $name y0] + 0.3}]
-    set y2 [expr {[geo $name y0] + [geo $name height] - 0.3}]
-    vwire m1 $x [expr {$y1 - 0.1}] [expr {$y2 + 0.1}] 0.29
-    vwire mcon $x $y1 $y2 0.17
-    return $x
-}
-
-# a dummy's gate and both strips shorted over its bottom pad, out to the ring edge on one side
-proc dummy {name side} {
-    set y0 [geo $name y0]
-    set x1 [expr {$side eq "left" ? [geo $name x0] : [strip $name 0] - 0.115}]
-    set x2 [expr {$side eq "left" ? [strip $name 1] + 0.115 : [geo $name x0] + [geo $name width]}]
-    rect m1 $x1 [expr {$y0 + 0.305}] $x2 [expr {$y0 + 1.35}]
-}
-
 # channel wiring, each terminal lands on its net's metal 2 track and each track runs between the
 # outermost points that reach it
 proc reach {channel net x} {
@@ -112,7 +57,7 @@ proc drop {name k channel net} {
 
 proc gatedrop {name channel net} {
     global tracks
-    set x [middle $name]
+    set x [middle_x $name]
     set y [dict get $tracks $channel $net]
     set pad [expr {$y > [geo $name high] ? [geo $name y0] + [geo $name height] - 0.51 : [geo $name y0] + 0.51}]
     if {$y > $pad} {
@@ -126,7 +71,7 @@ proc gatedrop {name channel net} {
 # ring strap carried to a supply track
 proc tiedrop {name channel net} {
     global tracks
-    set x [tie $name left]
+    set x [tie $name left 0.1]
     set y [dict get $tracks $channel $net]
     if {$y < [geo $name y0]} {
         vwire m1 $x [expr {$y - 0.16}] [expr {[geo $name y0] + 0.4}] 0.29
@@ -164,7 +109,7 @@ for {set row 0} {$row < 2} {incr row} {
         fet nfet_01v8 $name [expr {$column * $unitPitch}] [expr {$row * $unitHeight}] 4 1
         if {$kind eq "d"} {
             dummy $name [expr {$column == 0 ? "left" : "right"}]
-            tie $name [expr {$column == 0 ? "left" : "right"}]
+            tie $name [expr {$column == 0 ? "left" : "right"}] 0.1
             continue
         }
         lassign [dict get $unitNets $kind] drain source
@@ -197,7 +142,7 @@ set resistorMiddle [expr {$resistorX + 1.27}]
 set resistorTop [expr {$coreLength + 5.29 - 1.65}]
 set returnX [expr {$resistorX - 1.0}]
 land row0 source $resistorMiddle
-land row0 vss [tie xrs right]
+land row0 vss [tie xrs right 0.1]
 via1 $resistorMiddle $resistorTop
 hwire m2 [expr {$returnX - 0.3}] $resistorMiddle $resistorTop 0.32
 vwire m2 $returnX 1.1 [expr {$resistorTop + 0.16}] 0.6
@@ -214,12 +159,12 @@ foreach unit $mirrorUnits {
     fet pfet_01v8_lvt $name [expr {$column * $unitPitch}] $mirrorY 4 1
     if {$kind eq "d"} {
         dummy $name [expr {$column == 0 ? "left" : "right"}]
-        land mirror vdda [tie $name [expr {$column == 0 ? "left" : "right"}]]
+        land mirror vdda [tie $name [expr {$column == 0 ? "left" : "right"}] 0.1]
     } else {
         land mirror [expr {$kind eq "b" ? "ngate" : "pgate"}] [strip $name 1]
         land mirror vdda [strip $name 0]
         gate $name bottom
-        reach mirror bar [middle $name]
+        reach mirror bar [middle_x $name]
     }
     incr column
 }
@@ -250,12 +195,12 @@ foreach unit $detectorUnits {
     rect m1 [expr {min($source, $edge) - 0.115}] [expr {[geo $name low] + 0.1}] \
         [expr {max($source, $edge) + 0.115}] [expr {[geo $name high] - 0.1}]
     gate $name bottom
-    reach detector bar [middle $name]
+    reach detector bar [middle_x $name]
 }
 foreach name {xmmd1 xmma1 xmmb xmma4 xmmd2} side {left right right right right} {
-    land detector vdda [tie $name $side]
+    land detector vdda [tie $name $side 0.1]
 }
-land detector vdda [tie xmpd2 right]
+land detector vdda [tie xmpd2 right 0.1]
 set daX 24.0
 set tripX 26.0
 riser detector bar $daX
@@ -280,7 +225,7 @@ foreach group {
     set first [lindex $group 1 0]
     foreach device [lrange $group 1 end] {
         lassign $device name l source drain gate kind
-        fet [expr {$kind eq "" ? "nfet_01v8" : $kind}] $name $x $logicY $w $l top
+        fet [expr {$kind eq "" ? "nfet_01v8" : $kind}] $name $x $logicY $w $l 1 top
         drop $name 0 lower $source
         drop $name 1 lower $drain
         gatedrop $name gates $gate
@@ -303,7 +248,7 @@ foreach group {
     set first [lindex $group 1 0]
     foreach device [lrange $group 1 end] {
         lassign $device name l drain gate
-        fet pfet_01v8 $name $x $logicTopY $w $l bottom
+        fet pfet_01v8 $name $x $logicTopY $w $l 1 bottom
         set logicTopHeight [expr {max($logicTopHeight, [geo $name height])}]
         drop $name 0 upper vdda
         drop $name 1 upper $drain
@@ -347,9 +292,9 @@ set stackY 42.6
 set stack {xms1 xms2 xms3 xms4 xms5 xms6}
 foreach name $stack {
     fet pfet_01v8 $name $stackX [expr {$stackY + [lsearch $stack $name] * 2.08}] 0.42 20
-    via1 [middle $name] [expr {[geo $name y0] + 0.465}]
+    via1 [middle_x $name] [expr {[geo $name y0] + 0.465}]
 }
-set stackMiddle [middle xms1]
+set stackMiddle [middle_x xms1]
 set stackTop [expr {$stackY + 6 * 2.08}]
 set gateRail 41.9
 vwire m2 $stackMiddle [expr {$gateRail - 0.16}] [expr {[geo xms6 y0] + 0.625}] 0.32
