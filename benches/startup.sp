@@ -17,9 +17,13 @@ vref ref_source 0 dc 0.6
 rref ref_source vref 10k
 
 * en_start follows vddd up, en_bias and en_amp at 12 us, all low at 16 us, again from 18 us
+* With ramp_enabled = 1 en_bias and en_amp follow vddd up too, a supply ramp with EN already
+* high, which the sequence does not allow and which is run only as a record.
+.param ramp_enabled = 0
 vstart start_source 0 pwl(0 0 10u {vdig} 16u {vdig} 16.001u 0 18u 0 18.001u {vdig})
-vbias bias_source 0 pwl(0 0 12u 0 12.001u {vdig} 16u {vdig} 16.001u 0 18.1u 0 18.101u {vdig})
-vamp amp_source 0 pwl(0 0 12.1u 0 12.101u {vdig} 16u {vdig} 16.001u 0 18.2u 0 18.201u {vdig})
+vbias bias_source 0 pwl(0 0 10u {vdig*ramp_enabled} 12u {vdig*ramp_enabled} 12.001u {vdig} 16u {vdig} 16.001u 0 18.1u 0 18.101u {vdig})
+vamp amp_source 0 pwl(0 0 10u {vdig*ramp_enabled} 12.1u {vdig*ramp_enabled} 12.101u {vdig} 16u {vdig} 16.001u 0 18.2u 0 18.201u {vdig})
+vflag ramp_flag 0 dc {ramp_enabled}
 rstart start_source start_in 50
 rbias bias_source bias_in 50
 ramp amp_source amp_in 50
@@ -35,7 +39,7 @@ xdiv vout tap 0 altref_div
 cload vout 0 2p
 
 .control
-save i(vsense) v(vout) v(vdda)
+save i(vsense) v(vout) v(vdda) v(ramp_flag)
 tran 2n 20u
 * start and bias samples come one clock after their step, the time the sequencer allows
 * each sample is the mean over the 20 ns before it. vsense also carries the current of the gate
@@ -61,6 +65,16 @@ let restart_ua = i_restart*1e6
 echo "core_ua = $&core_ua"
 echo "core_after_ramp_ua = $&ramp_ua"
 echo "core_after_restart_ua = $&restart_ua"
+
+* output through a ramp with every enable already high, only for that record
+let ramp_enabled = v(ramp_flag)[0]
+if ramp_enabled > 0.5
+  meas tran vout_ramp_peak max v(vout) from=0 to=11.9u
+  meas tran vout_ramp_end avg v(vout) from=11.7u to=11.9u
+  let ramp_overshoot_pct = (vout_ramp_peak - vout_ramp_end)/vout_ramp_end*100
+  echo "vout_ramp_peak_v = $&vout_ramp_peak"
+  echo "ramp_overshoot_pct = $&ramp_overshoot_pct"
+end
 
 * core at en_bias on the re-enable, against the end of the record
 let core_at_bias_ratio = i_at_bias/i_reamp
