@@ -4,9 +4,9 @@
 
 * pmos mirror
 * two units a side in a common centroid, each at 5 uA at tt
-xmp1a ngate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the amplifier's unit, so its sources copy 5 uA a unit
+xmp1a ngate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the amplifier's unit, so each of its sources copies one branch unit
 xmp1b ngate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit, so the mirror can be a common centroid
-xmp2a pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode stack inside 1.62 V at ss_cold
+xmp2a pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode stack inside the lowest supply when cold
 xmp2b pgate pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit, so the mirror can be a common centroid
 
 * nmos pair, ratio 4
@@ -65,7 +65,7 @@ xmkp done_b done vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.
 xmkn done_b done foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper, l = 1 so xmrs overrides it
 
 * sense inverter
-xmsp sense_b sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ l = 0.5 for low leakage at ff_hot
-xmsm sense_b sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l = 0.5 for low leakage at ff_hot
+xmsp sense_b sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ l = 0.5 for low leakage hot and fast
+xmsm sense_b sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l = 0.5 for low leakage hot and fast
 
 .ends altref_bias

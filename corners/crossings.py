@@ -12,6 +12,7 @@ from statistics import mean
 SOURCE = "signoff/altrefbuffer.toml"
 CONFIG = "corners/crossings.toml"
 LOG = "records/crossings.log"
+PENDING = "signoff/pending"
 PARTIAL_LOG = "build/crossings/crossings.log"
 BENCHES = ["stb", "psrr", "supply", "startup", "noise"]
 
@@ -61,6 +62,7 @@ SUMMARY = [
     ("iq_off_ua", "supply", "most", "row at most 1 (ff_hot)"),
     ("core_ua", "startup", "least", "row at least 1"),
     ("core_start_us", "startup", "most", "row at most 1"),
+    ("core_at_bias_ratio", "startup", "off 1", "row 0.8 to 1.2, pending"),
     ("noise_10k_nv", "noise", "most", "row and budget at most 100"),
     ("noise_uv_rms", "noise", "most", "stretch at most 150"),
     ("t_wake_us", "wake", "most", "row at most 2"),
@@ -75,7 +77,7 @@ SHOWN = {
             "pm_deg", "damping", "pair_wi_ratio", "op_core_ua"],
     "psrr": ["psrr_10k_db", "psrr_1meg_db"],
     "supply": ["iq_off_ua", "iq_on_ua"],
-    "startup": ["core_ua", "core_start_us"],
+    "startup": ["core_ua", "core_start_us", "core_at_bias_ratio", "core_start_vdda_v"],
     "noise": ["noise_10k_nv", "noise_1meg_nv", "noise_uv_rms"],
     "wake": ["t_wake_us", "overshoot_pct", "vout_v", "release_lead_v", "slew_v_per_us"],
 }
@@ -166,14 +168,30 @@ def locked_corners(source):
 
 
 def commit():
+    """HEAD, and whether any tracked file but the configuration this run writes differs from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            f":(exclude){CONFIG}"], capture_output=True, text=True)
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def pending_rows(path=PENDING):
+    """Rows of the configuration that signoff/pending lists, which a crossing prints and does not
+    count as a miss."""
+    name = os.path.splitext(os.path.basename(SOURCE))[0]
+    rows = set()
+    with open(path) as file:
+        for line in file:
+            fields = line.split()
+            if fields and fields[0].startswith(f"{name}:spec:"):
+                rows.add(fields[0].split(":", 2)[2])
+    return rows
 
 
 log = []
 results = {}
+PENDING_ROWS = set()
+STRETCH_ROWS = set()
 judged = {}
 misses = []
 
@@ -211,10 +229,14 @@ def record(bench, corner, run):
     results[bench, corner] = figures
     judged[bench, corner] = ", ".join(
         f"{row} {rows[row].split()[0] if row in rows else 'not printed'}" for row in ROWS[bench])
+    missed = sorted(row for row, text in rows.items() if text.startswith("missed"))
+    waiting = [row for row in missed if row in PENDING_ROWS]
+    if waiting:
+        judged[bench, corner] += "; pending " + ", ".join(waiting)
 
     if not printed:
         miss(corner, bench, f"did not run (exit status {run.returncode}, no figures)")
-    elif run.returncode != 0 and all(rows.get(row, "").startswith("met") for row in ROWS[bench]):
+    elif run.returncode != 0 and not (waiting and set(missed) <= PENDING_ROWS | STRETCH_ROWS):
         miss(corner, bench, f"signoff sim exited with {run.returncode}")
     for row in ROWS[bench]:
         if not rows.get(row, "").startswith("met"):
@@ -291,6 +313,8 @@ def main():
 
     with open(SOURCE, "rb") as file:
         source = tomllib.load(file)
+    PENDING_ROWS.update(pending_rows())
+    STRETCH_ROWS.update(row["name"] for row in source.get("spec", []) if row.get("stretch"))
     named = {corner["name"]: corner for corner in locked_corners(source) + source.get("corner", [])}
     known = {settings(corner): name for name, corner in named.items()}
     own = list(source.get("corner", []))
@@ -368,9 +392,12 @@ def main():
         table.append(f"| {corner} | {bench} | {shown} | {judged[bench, corner]} |")
 
     judging = ["Rows are judged by signoff, the budgets of the plan (headroom, gain, damping, "
-               "PSRR and noise) by this script. The pair's weak-inversion ratio is printed and not "
-               "judged, because its target is out of reach. signoff also prints rows held at tt "
-               "alone, because --corner replaces each row's corners, and those are not judged here."]
+               "PSRR and noise) by this script. A row that signoff/pending lists is printed as "
+               "pending and is not counted as a miss: "
+               + (", ".join(sorted(PENDING_ROWS)) or "none") + ". The pair's weak-inversion "
+               "ratio is printed and not judged as a budget, because its target is out of reach. "
+               "signoff also prints rows held at tt alone, because --corner replaces each row's "
+               "corners, and those are not judged here."]
     text = (header + [""] + summary + [""] + choice + [""] + ["misses:"] + (misses or ["none"])
             + [""] + judging + [""] + definitions + [""] + notes + [""] + table + [""] + log)
     path = PARTIAL_LOG if args.crossings else LOG
