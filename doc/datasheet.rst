@@ -39,11 +39,11 @@ READY at count 20.
        detector and a done latch that only the core's own current can set or hold, and the
        gate line decoupled to VDDA by 1 pF. Drawn.
    * - altref_amp
-     - Input pair of pfet_01v8_lvt in weak inversion (four units a side at l = 2 um),
-       nfet_01v8_lvt mirror load, nfet_01v8_lvt second stage with a PMOS load of 65 to 154 uA,
-       Cc of four 0.53 pF cap_mim_m3_1 units with a 1.7 kΩ nulling resistor, series switches in
-       the tail and load, the hold switch of the first-stage output and its replica charger.
-       Drawn.
+     - Input pair of pfet_01v8_lvt in moderate inversion (four units a side at l = 2 um),
+       nfet_01v8_lvt mirror load at l = 4 um, nfet_01v8_lvt second stage with a PMOS current
+       load, Cc of four 0.53 pF cap_mim_m3_1 units with a 1.7 kΩ nulling resistor, series
+       switches in the tail and load, the hold switch of the first-stage output and its replica
+       charger. Drawn.
    * - altref_div
      - Two strings of four 5 kΩ res_high_po units, interleaved with end dummies, and a 0.13 pF
        feed-forward capacitor across the upper string. Drawn.
@@ -81,11 +81,9 @@ Pins
      - input
      - VDDA
      - 0.6 V reference, source impedance up to 10 kΩ, never switched. Through 10 kΩ it is
-       kicked when en_bias rises, by 16.8 mV at tt, 11.5 mV at ss_cold, 18.4 mV at ss_hot,
-       22.1 mV at ff_hot and 20.9 mV at fs_hot_low, and with a smaller kick at en_amp it is
-       outside 0.1% of its source for 126 ns in all at tt (vref_kick_mv and vref_outside_ns of
-       the wake bench in the CI run of commit fcde044, every analog block extracted). It has
-       settled long before READY. The stretch row vref_kick asks for 0.6 mV and is not met.
+       kicked by the input pair's gates and the tap when the enables rise and when EN falls
+       (see Wake-up for the kicks at every corner). It has settled long before READY. The
+       stretch row vref_kick asks for 0.6 mV at either edge and is not met.
    * - VOUT
      - output
      - VDDA
@@ -94,7 +92,9 @@ Pins
      - input
      - VDDD
      - Asynchronous enable. Low powers everything down at once and resets every flop of the
-       sequencer. It must be held low until VDDD and VDDA are valid.
+       sequencer. It must be held low until VDDD and VDDA are valid. A supply ramp with every
+       enable already high lies outside that sequence: VOUT then overshoots its settled level
+       by up to 5.1% (records/ramp_enabled.log).
    * - CLK
      - input
      - VDDD
@@ -147,19 +147,24 @@ I_M/Cc from 0 V. The project row release_lead holds any step beyond that slew wi
 because the model assumes it.
 
 Between en_bias and en_amp the second-stage load already drives its current into VOUT, which
-the discharge switch still holds. VOUT therefore steps up when en_bias rises, by 65 mV at tt,
-45 mV at ss_cold, 122 mV at ss_hot, 98 mV at ff_hot and 138 mV at fs_hot_low (vout_bias_step_mv
-of the wake bench in the CI run of commit fcde044, every analog block extracted), and the discharge
-switch pulls it back before en_amp.
+the discharge switch still holds. VOUT therefore steps up when en_bias rises, and the discharge
+switch pulls it back before en_amp. Its step at every corner is in the wake figures below.
 
 The bias core starts by itself once en_start is high. A starter pulls the core's gate line
 until the landing detector, which compares one diode unit of the core with one degenerated unit,
-finds that the core has landed, and then a done latch turns the starter off. Every pull-down of that latch runs through a
-transistor gated by the core's own ngate, so the latch can be neither set nor held while the
-core is off, and a supply that ramps up with en_start high cannot leave the core unstarted. In
-the startup bench, which ramps VDDA with en_start high, the core works at the end of the ramp at
-tt, ss_hot, ff_hot and fs_hot_low and 0.138 us after it at ss_cold (core_start, at most 1 us),
-and the core carries 13.9 uA (ss_cold) to 29.8 uA (ff_hot).
+finds that the core has landed, and then a done latch turns the starter off. Every pull-down of
+that latch runs through a transistor gated by the core's own ngate, so the latch can be neither
+set nor held while the core is off, and a supply that ramps up with en_start high cannot leave
+the core unstarted. The starter's pull-down is strong, so the core overshoots: one clock after
+en_start, when en_bias rises, it carries 1.6 to 2.2 times its settled current, against the
+project row core_at_bias (0.8 to 1.2), which is not met. The amplifier's currents follow the
+core's, and the wake-up rows hold with it. The startup bench, which ramps VDDA with en_start
+high, gives the figures below: the least core current over every step, the time from the ramp's
+end to a working core (core_start, at most 1 us), the supply at which the core reaches half its
+current during the ramp, and the overshoot at en_bias.
+
+.. startup figures, generated by make datasheet
+.. end of startup figures
 
 EN falling at any count returns every output of the sequencer to 0 without a clock, which opens
 every switch of the analog blocks and discharges VOUT. A new EN rise starts again from count 0.
@@ -169,6 +174,12 @@ Wake-up
 
 .. image:: datasheet_wake.png
    :alt: VOUT and EN against time at five corners
+
+The wake bench takes EN low 4.4 us after it rose, and VOUT is discharged. The VREF kicks are
+its largest excursions from its 10 kΩ source while the enables rise and after EN falls.
+
+.. wake figures, generated by make datasheet
+.. end of wake figures
 
 Electrical characteristics
 --------------------------
@@ -207,22 +218,25 @@ and the model bench runs from a clean supply.
      - 125 °C
 
 The table below is written by ``make datasheet`` from the sign-off run of ``.ci/run`` on a
-clean clone of commit fcde044 with an empty HOME, on 2026-12-25 (CI time 258 s). Least and
-greatest are taken over the corners a row runs at. For output_error they are the mean minus and
-plus three standard deviations of 30 mismatch samples at tt, and for bias_startup_mismatch the
-least and greatest of its 30 samples. Typical is the tt figure where the row has one. In rows
-marked transistors, altref_amp, altref_div, altref_bias and altref_pd are simulated from their
-capacitance-only extraction and the enable buffers from the kit's SPICE. Rows marked goal are
-printed and gate nothing. Every row of the specification and every project row is met. Two
-goals are not: loop_gain_high (55.4 dB at ss_cold against 60 dB) and vref_kick (22.1 mV at
-ff_hot against 0.6 mV), both listed in signoff/pending.
+clean clone of commit CICOMMIT with an empty HOME (CI time CITIME s), and so are the tables of
+figures at every corner further on. Least and greatest are taken over the corners a row runs
+at. For output_error they are the mean minus and plus three standard deviations of 30 mismatch
+samples at tt, and for bias_startup_mismatch the least and greatest of its 30 samples at tt and
+30 at ss_cold. Typical is the tt figure where the row has one. In rows marked transistors,
+altref_amp, altref_div, altref_bias and altref_pd are simulated from their capacitance-only
+extraction and the enable buffers from the kit's SPICE. signoff prints the wake rows as met on
+the schematic for that reason, because the enable buffers have no layout in the project. Rows
+marked goal are printed and gate nothing. Every row of the specification is met. Two project
+rows are not, pair_weak_inversion and core_at_bias, and neither are the goals loop_gain_high,
+vref_kick, model_agreement_high, output_noise_10k_low and output_noise_rms. Each is listed in
+signoff/pending with its figures and reason, and under Not met below.
 
-The quiescent current with the buffer on is 126.4 uA at tt, 83.9 uA at ss_cold, 133.1 uA at
-ss_hot, 200.3 uA at ff_hot and 191.5 uA at fs_hot_low (iq_on_ua of the supply bench in the same
-run). The sequencer draws from VDDD 11.8 uW at the flow's slow Liberty corner (1.60 V, 7.4 uA)
-and 17.6 uW at its fast one (1.95 V, 9.0 uA) with CLK at 10 MHz, from the power report of the
-routed sequencer at the flow's default switching activity (vddd_power_slow_uw and
-vddd_power_fast_uw of the flow bench).
+The quiescent current with the buffer on is held at every corner by the project row
+iq_on_every_corner, and is largest at ff_hot. The sequencer draws from VDDD 11.8 uW at the
+flow's slow Liberty corner (1.60 V, 7.4 uA) and 17.6 uW at its fast one (1.95 V, 9.0 uA) with
+CLK at 10 MHz, from the power report of the routed sequencer at the flow's default switching
+activity (vddd_power_slow_uw and vddd_power_fast_uw of the flow bench in the CI run of commit
+fcde044, whose sequencer is unchanged).
 
 .. rows, generated by make datasheet
 .. from /work/ci/build/signoff/altrefbuffer
@@ -279,46 +293,82 @@ The damping row is fitted by measure.poles to the closed-loop response from the 
 input: the lowest order from (2,0) to (6,3) that reproduces it, with doublets within 1%
 cancelled, and the damping of the pair that holds the lowest pole.
 
-In the CI run of commit fcde044 the loop gain at 1 kHz is 55.4 dB (ss_cold) to 60.3 dB
-(ff_hot), against the project row loop_gain of 54 dB, and the unity-gain frequency is 1.70 MHz
-(ss_cold) to 3.44 MHz (ff_hot). The phase margin is 87.0 to 89.3 degrees and the gain margin
-16.2 dB (fs_hot_low) to 20.6 dB. The first stage gives 35.7 to 37.2 dB, the input pair keeps at
-least 0.386 V across it (fs_hot_low) and runs at a gm/Id of 13.8 to 20.6 /V, and the tail keeps
-at least 0.278 V across it (ss_cold). The wake bench measures a slew rate of 2.37 V/us at ss_cold, 4.03 V/us at tt and 7.49 V/us at fs_hot_low.
+The stb figures at every corner are in the table below, from the same run. The loop gain row
+holds at least 54 dB, and the phase margin and damping rows hold at every corner. The gain
+margin is read where the loop phase first falls through -180 degrees, and none is printed when
+it never does within the sweep.
+
+.. stb figures, generated by make datasheet
+.. end of stb figures
 
 The loop gain plot shows a notch near 8 MHz, where the phase falls through -180 degrees with the
-gain 16 dB or more below 1 (the gain margin above), and above 40 MHz the loop gain levels out
-without crossing 0 dB again. The high-frequency part was not traced to its path in the circuit.
+gain 16 dB or more below 1, and above 40 MHz the loop gain levels out without crossing 0 dB
+again. The high-frequency part was not traced to its path in the circuit.
 
-``make stb-poles`` records the poles and zeros at every fit order from (2,0) to (6,4) at the five
-corners in doc/stb_poles.log, outside CI, with every analog block extracted, at commit 2064219
-whose circuits and layout are those of the CI run. In that record the two lowest closed-loop
-poles are real at every order and corner, at 2.2 to 5.2 MHz and 15.6 to 21.6 MHz, and no zero
-lies within a factor of ten of the lowest pole.
+``make stb-poles`` records the poles and zeros of the closed loop at every fit order from (2,0)
+to (6,4) at the five corners (records/stb_poles.log, every analog block extracted). ``make
+small-step`` looks for a doublet in the time domain (records/small_step.log and
+doc/small_step.png). Its bench steps VREF's source by 10 mV 3.7 us after en_amp, subtracts the
+same run without the step, and splits VOUT's error into exponential modes. A doublet does sit
+beside the dominant pole, and it is the pole of the bias gate line pgate: it is gone when pgate
+and ngate are held on 1 uF from 100 ns before the step. It costs no settling, because the gate
+line's response speeds the dominant mode. That record was made at commit 2064219, before the
+mirror was lengthened, and has not been made again.
 
-``make small-step`` looks for a doublet in the time domain (doc/small_step.log,
-doc/small_step.png, every analog block extracted). Its bench steps VREF's source by 10 mV 3.7 us
-after en_amp, subtracts the same run without the step, and splits VOUT's error into exponential
-modes. A doublet does sit beside the dominant pole, and it is the pole of the bias gate line
-pgate: it is gone when pgate and ngate are held on 1 uF from 100 ns before the step. The step
-reaches the gate line mainly through the wiring between pgate and the load's drain lsrc, which
-follows VOUT, and through the replica charger's devices on pgate. Before the bias core was
-doubled the gate line's mode lay at 1.6 to 2.0 MHz with 0.4 to 3.1% of the step. On the final
-circuit it lies at 2.6 to 2.9 MHz, next to the dominant mode (3.25 MHz at tt, 5.5 MHz at ff_hot),
-and at ss_cold and ss_hot the fit no longer tells the two apart. It costs no settling. With the
-gate lines free, 0.1% settling of the step takes 333 ns at tt, 517 ns at ss_cold, 434 ns at
-ss_hot, 205 ns at ff_hot and 224 ns at fs_hot_low, and with them held 380, 641, 480, 225 and
-244 ns, because the gate line's response speeds the dominant mode. Removing or doubling the
-divider's feed-forward capacitor does not move the doublet.
+Input pair
+~~~~~~~~~~
+
+The input pair is four pfet_01v8_lvt units a side (w = 25 um, l = 2 um) in moderate inversion.
+The stb bench holds a copy of one unit at the pair's own source, drain and gate voltages, and
+sweeps its gate until it is off. pair_wi_ratio is its gm/Id at the operating point over the
+largest gm/Id it reaches at any current down to 10 pA, and is 0.57 to 0.68 over the corners
+(table above). ``make pair-inversion`` records the curves (records/pair_inversion.log).
+
+.. image:: datasheet_pair_gm_id.png
+   :alt: gm/Id against drain current of one pair unit at five corners
+
+Deep weak inversion, 0.8 of that largest gm/Id, is out of reach. At ss_cold the kit's curve has
+no plateau above 10 pA, and 0.8 of its peak needs about a hundred times less current density
+than the pair has, at the hot corners 7 to 15 times less. At a held slew rate the closed-loop
+bandwidth rises with the pair's gm/Id, so any gain in gm/Id has to be paid in damping or loop
+gain, and the pair cuts tried so far reached at most 0.76 and lost one or the other
+(doc/failures.rst). The project row pair_weak_inversion therefore stays pending as out of reach.
+The pair's purpose in weak inversion, the tail's headroom at 1.62 V and -40 °C, holds: the tail
+keeps 0.278 V across it at ss_cold (tail_vsd_v), against a saturation voltage of about 0.13 V.
+
+Noise
+-----
+
+The noise bench runs .noise of the enabled buffer with the clock stopped, VREF through its
+10 kΩ source and 2 pF on VOUT. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the figure is an estimate for the unclocked buffer. The kit's
+res_high_po is modelled with thermal noise alone, with no flicker term, so the divider's and
+the nulling resistor's flicker noise is not counted. The table gives the output density at
+10 kHz and 1 MHz, the rms noise from 10 Hz to 10 MHz, and the shares of the kit's resistors
+and of the 10 kΩ source at 10 kHz, at every corner of the same run. The project row
+output_noise_10k holds the density at 10 kHz to 100 nV/√Hz, and two goals ask for 70 nV/√Hz
+and 150 uV rms.
+
+.. noise figures, generated by make datasheet
+.. end of noise figures
+
+.. image:: datasheet_noise.png
+   :alt: output noise density against frequency at five corners
+
+The mirror load is the largest contributor at every corner, about half of the power at 10 kHz,
+followed by the input pair, the divider and the 10 kΩ source. The mirror's units are long
+(l = 4 um) for that reason: a lower W/L cuts its gm against the pair's, and the larger gate
+area cuts its flicker noise (doc/failures.rst). The bench prints the three largest
+contributors at 10 kHz and over the band in its post log.
 
 Mismatch
 --------
 
-Mismatch is drawn with fixed seeds at tt, 30 samples a row. The untrimmed output error is held
+Mismatch is drawn with fixed seeds, 30 samples a row. The untrimmed output error at tt is held
 within 1.5% as the mean plus and minus three standard deviations. The bias start-up compares one
 diode unit against one degenerated unit to decide that its core has landed, so a draw could trip
 the done latch early. The project row bias_startup_mismatch therefore holds the least core
-current at 1 uA or more in every sample.
+current at 1 uA or more in every sample, at tt and at ss_cold, where the core starts last.
 
 .. image:: datasheet_output_error.png
    :alt: output error of 30 mismatch samples at tt
@@ -326,17 +376,19 @@ current at 1 uA or more in every sample.
 Crossings
 ---------
 
-``make crossings`` runs the stb, psrr, supply and startup benches, outside CI, at 42 crossings of
-the specification's ranges: every process (tt, ss, ff, sf, fs) at 1.62 V and 1.98 V and at
--40 °C and 125 °C, ss and ff there with resistors and capacitors both high and low, the five
-corners, and VDDD 0.1 V either side of VDDA at ss_cold and ff_hot. It then runs the wake bench
-at the three crossings with the lowest unity-gain frequency, the least core current and the
-lowest loop gain. corners/crossings.py writes its configuration, corners/crossings.toml, from
-signoff/altrefbuffer.toml, so that both simulate the same extracted blocks. doc/crossings.log is
-its record at commit 2064219, with every analog block extracted, and holds no miss of a locked
-row or of a budget for headroom and gain.
+``make crossings`` runs the stb, psrr, supply, startup and noise benches, outside CI, at 42
+crossings of the specification's ranges: every process (tt, ss, ff, sf, fs) at 1.62 V and
+1.98 V and at -40 °C and 125 °C, ss and ff there with resistors and capacitors both high and
+low, the five corners, and VDDD 0.1 V either side of VDDA at ss_cold and ff_hot. It then runs
+the wake bench at three crossings, those with the lowest unity-gain frequency, the least core
+current and the lowest loop gain. corners/crossings.py writes its configuration,
+corners/crossings.toml, from signoff/altrefbuffer.toml, so that both simulate the same extracted
+blocks. records/crossings.log is its record at commit ef5e29e, with every analog block
+extracted. It holds no miss of a row or of a budget of the plan (headroom, gain, damping, PSRR
+and noise). The rows on signoff/pending are printed there as pending, and the pair's inversion
+ratio is printed and not judged.
 
-.. list-table:: Worst figures over the 42 crossings
+.. list-table:: Worst figures over the 42 crossings (wake-up at three of them)
    :header-rows: 1
    :widths: 34 16 30 20
 
@@ -345,36 +397,44 @@ row or of a budget for headroom and gain.
      - Crossing
      - Held to
    * - PSRR at 10 kHz
-     - 64.5 dB
+     - 63.0 dB
      - fs_hot_low
      - 40 dB (row), 46 dB (budget)
    * - loop gain at 1 kHz
-     - 55.4 dB
-     - ss at -40 °C, 1.62 V
+     - 55.9 dB
+     - ss_cold
      - 54 dB (budget and project row)
    * - input pair VSD
-     - 0.386 V
+     - 0.363 V
      - fs_hot_low
      - 0.2 V (budget)
    * - first-stage gain
-     - 35.7 dB
-     - ss at -40 °C, 1.62 V
+     - 36.3 dB
+     - ss_cold
      - 34 dB (budget)
    * - VOUT from its mean over the crossings
-     - -0.027%
+     - -0.015%
      - ff at -40 °C, 1.62 V
      - 0.5% (budget)
    * - phase margin
-     - 86.5 deg
-     - ff at -40 °C, 1.62 V, passives low
+     - 85.3 deg
+     - ss at 125 °C, 1.62 V, passives low
      - 60 deg
    * - damping
-     - 1.256
-     - ff_hot with VDDD at 1.88 V
-     - 1
+     - 1.136
+     - ss at 125 °C, 1.98 V, passives low
+     - 1 (row), 1.1 (budget)
+   * - output noise at 10 kHz
+     - 96.9 nV/√Hz
+     - ss_hot
+     - 100 nV/√Hz (project row and budget)
+   * - pair gm/Id over its plateau
+     - 0.536
+     - ff at -40 °C, 1.98 V, passives low
+     - 0.8 (project row, out of reach)
    * - Iq, enabled
      - 200.3 uA
-     - ff_hot
+     - ff_hot with VDDD at 2.08 V
      - 250 uA
    * - Iq, EN low
      - 0.347 uA
@@ -388,12 +448,16 @@ row or of a budget for headroom and gain.
      - 0.138 us
      - ss_cold with VDDD at 1.72 V
      - 1 us (project row)
-   * - wake-up
+   * - core at en_bias over settled
+     - 2.21
+     - ss_hot
+     - 0.8 to 1.2 (project row, pending)
+   * - wake-up, three crossings
      - 1.21 us
-     - ss_cold
+     - ss_cold with VDDD at 1.52 V
      - 2 us
-   * - release lead
-     - 0.020 V
+   * - release lead, three crossings
+     - 0.014 V
      - ss_cold with VDDD at 1.72 V
      - 0.1 V (project row)
 
@@ -419,18 +483,20 @@ signoff/altrefbuffer.toml loads it through [spice] osdi.
    * - Second pole
      - an R–C of time constant τ2, driven from the C_K node without loading it
    * - Output
-     - a follower of 10 Ω, discharged to VSS through 450 Ω while disabled
+     - a follower of 10 Ω, held at vhold through 450 Ω while disabled
    * - Enable
      - e = (1 + tanh((V(en) − V(vdd)/2)/50 mV))/2, which scales the first-stage current and
-       the follower, and discharges C_K while low
+       the follower, and holds C_K and the output at vhold while low
 
 The enable is a continuous function of its pin voltage, because OpenVAF compiles cross, timer,
 transition, idtmod and absdelay into wrong code.
 
-The model bench (measure/model.py) runs at each corner. An operating point and an AC run of the
-transistors, the amplifier in its own loop with the loop opened for AC by a large inductor,
-give its parameters. The bench stops with an error if the bias core carries less than 1 uA at
-that operating point, because it is then not the working one.
+The model bench (measure/model.py) runs at each corner. It fills in the decks
+benches/model_loop.sp, benches/model_release.sp and benches/model_alone.sp and runs them through
+one ngspice runner (measure/ngspice.py). An operating point and an AC run of the transistors,
+the amplifier in its own loop with the loop opened for AC by a large inductor, give its
+parameters. The bench stops with an error if the bias core carries less than 1 uA at that
+operating point, because it is then not the working one.
 
 .. list-table::
    :header-rows: 1
@@ -439,25 +505,33 @@ that operating point, because it is then not the working one.
    * - Parameter
      - Taken from
    * - I_M
-     - the tail current, from a copy of the tail device held at the tail's terminal voltages
+     - the tail current, read from the tail's own fingers, found in the netlist as simulated
    * - A0
      - the open-loop gain at 10 Hz
    * - C_K
      - an AC run of copies of the compensation capacitors found between nc and out in the
        netlist as simulated, parasitic capacitance between those nets included
    * - S
-     - ω_T·C_K, with ω_T the gain-bandwidth product within a factor of 3 of the loop's
-       crossover
+     - ω_T·C_K, with ω_T and τ2 fitted together to the magnitude and the phase of the open
+       loop within a factor of 3 of the loop's crossover
    * - τ2
-     - the mean phase lag beyond the dominant pole within a factor of 3 of the crossover
+     - see S
+   * - vhold
+     - VOUT of the transistors at the en_amp edge, from a short run up to release, where the
+       discharge switch holds it against the load's current
 
-The bench then releases the transistors and the model with the same en_amp, each in its own
-loop with the divider (feedback factor 0.5), 2 pF and VREF through 10 kΩ, and runs 4.5 us past
-release. If either output has not settled by then, the record is doubled, at most twice. t_tran and t_model are the times from release to the last exit from 0.1% of each one's
-settled output, and settle_err is their difference over t_tran (the model_agreement row, at most
-15%). The project row model_settle_time holds t_model to 1.0 us at every corner.
+The pair's gm (pair_gm_us) is read from the pair units found in the netlist, and equals the stb
+bench's pair gm/Id at the same corner. The bench then releases the transistors and the model
+with the same en_amp, each in its own loop with the divider (feedback factor 0.5), 2 pF and
+VREF through 10 kΩ, and runs 4.5 us past release. If either output has not settled by then, the
+record is doubled, at most twice. t_tran and t_model are the times from release to the last exit
+from 0.1% of each one's settled output, and settle_err is their difference over t_tran (the
+model_agreement row, at most 15%, and the goal model_agreement_high, at most 10%). The project
+row model_settle_time holds t_model to 1.0 us at every corner. The model's defaults in
+model/altref_amp.va are the bench's tt parameters, for the sequencer bench, which runs the
+model alone.
 
-.. model parameters, generated by make datasheet
+.. model figures, generated by make datasheet
 .. from /work/ci/build/signoff/altrefbuffer
 
 ==========  ========  ======  ====  ========  =========  ==============  ============  ===========  ==============
@@ -470,18 +544,38 @@ ff_hot      14.7      97.57   2152  1.936     5.782      7.596           0.3249 
 fs_hot_low  14.06     89.37   1213  1.936     6.436      7.264           0.3476        0.3045       14.13
 ==========  ========  ======  ====  ========  =========  ==============  ============  ===========  ==============
 
-.. end of model parameters
+.. end of model figures
 
 .. image:: datasheet_model.png
    :alt: model and transistors after release at five corners
 
-At every corner the model settles within 14.2% of the transistors (fs_hot_low, against the 15%
-of model_agreement), and within 0.85 us of release. The model's settled output is 1.1980 to
-1.1989 V against 1.1997 to 1.2000 V on the transistors, because it has A0 but no offset.
-``make model-sweep`` runs the model bench at tt with the reference at 0.1 V to 0.6 V, so that
-the release steps run from 0.2 V to 1.2 V, and doc/model_sweep.log records it at commit
-140da7b. settle_err is 4.3 to 7.3% at every step, and A0 stays between 1000 and 2220 down to a 0.2 V
-output. The buffer is specified at 1.2 V alone.
+The model is slower than the transistors at every corner, most at fs_hot_low, where the goal
+model_agreement_high is missed. The largest part of the difference is the linear tail: there
+the transistors settle from 1% to 0.1% faster than the model's fitted loop, and the cause has
+not been found. The model's settled output lies a little below the transistors', because it has
+A0 but no offset. ``make model-sweep`` runs the model bench at tt with the reference at 0.1 V to
+0.6 V, so that the release steps run from 0.2 V to 1.2 V. records/model_sweep.log was made with
+the earlier bench at commit 140da7b and has not been made again. The buffer is specified at
+1.2 V alone.
+
+Tail current against gm1
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the model the first stage's dynamics depend on ω_T = S/C_K, I_M/S, A0 and τ2 alone, so a
+sweep of I_M at each corner's S and C_K is a sweep of I_M/S at a fixed β·ω_T. ``make
+tail-current`` runs it at tt and ss_cold and records the model's 0.1% settling time from
+release (records/tail_current.log).
+
+.. image:: datasheet_tail_current.png
+   :alt: model settling time against I_M/S at tt and ss_cold, today's point marked
+
+Below the knee the settling time is set by the slew, and above it by the linear loop. The knee,
+the least I_M/S whose settling time is within 10% of the sweep's best, lies near 0.28 V at both
+corners, and the pair sits at about 0.12 V (tt) and 0.10 V (ss_cold), in the slew-limited part.
+The tail current is kept there. Moving toward the knee at the same β·ω_T means more tail current
+for the same gm1, which halves the pair's gm/Id and takes it further from the weak inversion
+that the specification names, and it would save about 0.11 us at tt and 0.23 us at ss_cold
+against a wake-up margin of 0.8 us.
 
 Sequencer
 ---------
@@ -549,11 +643,10 @@ Layout
 ------
 
 The four analog blocks are drawn by short Magic Tcl scripts in layout/ that place the kit's
-device generators and draw every wire by hand. All four take their wire, via and pin commands
-from layout/draw.tcl. altref_amp and altref_pd also take their transistor commands from it
-(placement at the generator's finger pitch, gate bars, ring ties and dummies), and altref_bias
-draws its transistors with commands of its own. ``make layout`` writes their GDS into
-build/gds/, and ``make layout-png`` draws the pictures below with KLayout.
+device generators and draw every wire by hand. All four take their drawing commands from
+layout/draw.tcl: wires, vias and pins, and the transistor commands (placement at the
+generator's own finger pitch, gate bars, ring ties and dummies). ``make layout`` writes their
+GDS into build/gds/, and ``make layout-png`` draws the pictures below with KLayout.
 
 .. list-table::
    :header-rows: 1
@@ -563,7 +656,7 @@ build/gds/, and ``make layout-png`` draws the pictures below with KLayout.
      - Area
      - Matching
    * - altref_amp
-     - 10024 um²
+     - 10691 um²
      - The input pair as a common centroid, ABBA over BAAB, with a dummy at each row end, and
        the mirror drawn the same way below it. Cc is a 2 × 2 array of equal units, and the
        load is two equal halves stacked beside it.
@@ -584,7 +677,7 @@ Each passes DRC in the kit's KLayout deck and in Magic's full rules, LVS against
 and capacitance-only extraction, in its own configuration (signoff/altref_amp.toml,
 signoff/altref_div.toml, signoff/altref_bias.toml, signoff/altref_pd.toml), and meets its own
 row there with its extraction. The areas are the figures lines of those runs in the CI run of
-commit fcde044. The whole buffer is simulated with all four blocks extracted and the enable
+commit CICOMMIT. The whole buffer is simulated with all four blocks extracted and the enable
 buffers from the kit's SPICE.
 
 .. image:: altref_amp_layout.png
@@ -631,30 +724,32 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
      - rtl/altref_seq.sv, READY at count 19
      - the Icarus test; sequencer_bench
 
-In the CI run above, core_resistor is caught (t_model 1.93 us at ss_cold and 1.15 us at ss_hot
-against 1.0 us), cc_quarter_damping is caught (damping 0.40 to 0.61), charger_off is caught
-(release_lead 0.137 V at ss_cold), div_unit_crossed fails LVS, ready_at_19 fails the Icarus test
-and ready_at_19_bench fails the sequencer bench with 2 failed checks. cc_quarter_phase_margin is
-not caught. With one Cc unit the phase margin is 63.6 degrees at ff_hot, 63.9 at fs_hot_low and
-70.9 to 74.5 degrees elsewhere, above the 60 degree row, so the row stays on signoff/pending as
-a fault miss. core_resistor draws the resistor at twice its length, because at four times the
-core's current no longer lets the load carry the divider's current, the buffer stops
-regulating, and the model bench has no loop gain to take its parameters from
-(doc/failures.rst).
+In the CI run above every fault is caught: core_resistor fails model_settle_time,
+cc_quarter_damping fails damping, cc_quarter_phase_margin fails phase_margin (the figures at
+ff_hot and fs_hot_low fall just under 60 degrees since the mirror was lengthened),
+charger_off fails release_lead, div_unit_crossed fails LVS, ready_at_19 fails the Icarus test
+and ready_at_19_bench fails the sequencer bench. core_resistor draws the resistor at twice its
+length, because at four times the core's current no longer lets the load carry the divider's
+current, the buffer stops regulating, and the model bench has no loop gain to take its
+parameters from (doc/failures.rst).
 
 Not met
 -------
 
-Every row of the specification and every project row is met in the CI run above, at every
-corner it runs at, with all four analog blocks extracted. signoff/pending lists three items:
+Every row of the specification is met in the CI run above, at every corner it runs at, with
+all four analog blocks extracted. signoff/pending lists the rest, each with its figures:
 
-- The planted fault cc_quarter_phase_margin, which the phase margin row does not catch (see
-  Planted faults). The damping row catches the same slip.
-- The stretch row loop_gain_high, 55.4 dB at ss_cold against 60 dB. Loads of 200 um and 320 um
-  at l = 2 um and of 150 um at l = 1.5 um were tried (doc/failures.rst). At ss_cold the first
-  stage gives 35.7 dB with the tail at 0.278 V, and a cascode for more gain has no room at 1.62 V
-  and -40 °C.
-- The stretch row vref_kick, 11.5 to 22.1 mV against 0.6 mV. No circuit change was tried.
+- The project row pair_weak_inversion, out of reach (see Input pair).
+- The project row core_at_bias, 1.6 to 2.2 against 0.8 to 1.2 (see Sequence). The attempts
+  at a weaker starter are in doc/failures.rst.
+- The goal loop_gain_high, 55.9 dB at ss_cold against 60 dB. At ss_cold the first stage gives
+  36.3 dB with the tail at 0.278 V, and a cascode for more gain has no room at 1.62 V and
+  -40 °C.
+- The goal vref_kick, against 0.6 mV at either edge. No circuit change was tried.
+- The goal model_agreement_high, missed at fs_hot_low (see Model).
+- The goals output_noise_10k_low and output_noise_rms (see Noise).
+- The whole macro (altref_macro, its LEF, its LVS and its extracted wake-up), the second output
+  level, and their planted faults, which are not built yet.
 
 The first extraction study in doc/design_review.rst found that Magic's extraction adds about 4%
 to each capacitor through the metal above its top plate, and that the damping reading at ff_hot

@@ -749,3 +749,134 @@ benches through ``signoff sim`` at the five corners while the repairs were made,
 on a clean clone of commit fcde044. The operating points of every amplifier device were read
 with a scratch deck that is not kept, and the fault trials ran on patched copies of the project.
 Not run: any extraction with wire resistance, and the crossings with mismatch samples.
+
+Review of the drawn blocks
+--------------------------
+
+The drawn blocks were reviewed with every analog block simulated from its extraction: a sweep
+of one input pair unit against its weak-inversion plateau, the model bench at fs_hot_low, a
+switched sampling load, .noise of the enabled buffer, mode changes and mismatch at three
+corners. The table gives each finding with its repair. Figures are from the benches of
+signoff/altrefbuffer.toml at the five corners, every analog block extracted, unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 32 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The input pair runs in moderate inversion, while the netlist and the datasheet called it
+       weak inversion. Against the largest gm/Id that a copy of one unit reaches at the same VSD
+       and temperature down to 10 pA, the pair's gm/Id is 0.57 (ss_cold) to 0.68 (ss_hot) of
+       it. At ss_cold the kit's curve has no plateau above 10 pA, and 0.8 of its peak needs
+       about a hundred times less current density, at the hot corners 7 to 15 times less.
+     - serious
+     - The stb bench prints pair_wi_ratio, and ``make pair-inversion`` records gm/Id against
+       drain current at the five corners with the operating point marked. The row
+       pair_weak_inversion (at least 0.8) is pending as out of reach: the three pair cuts in
+       doc/failures.rst and the trial points in the plan reached at most 0.76 and lost damping
+       or loop gain, and at ss_cold no current that meets the wake-up row reaches 0.8. The
+       netlist and the datasheet state the inversion level. The tail headroom that weak
+       inversion was chosen for holds (tail_vsd_v at least 0.278 V at ss_cold).
+     - stb figure pair_wi_ratio at five corners; records/pair_inversion.log; the crossings
+       record prints it at every crossing
+   * - The tail current had never been shown against gm1, as the technique asks.
+     - minor
+     - ``make tail-current`` sweeps I_M in the model at each corner's S, C_K, A0 and τ2, which
+       holds β·ω_T, and records the 0.1% settling time against I_M/S at tt and ss_cold. The knee
+       (within 10% of the sweep's best) lies at 0.28 V, while today's pair sits at 0.125 V (tt)
+       and 0.105 V (ss_cold), in the slew-limited part of the curve. Today's point is kept.
+       Moving toward the knee at the same β·ω_T means more current at the same gm1, so the
+       pair's gm/Id falls to about half of today's and the pair moves further from the weak
+       inversion that the specification names, for 0.11 us at tt and 0.23 us at ss_cold
+       against a wake-up margin of 0.8 us.
+     - records/tail_current.log and the datasheet's model section (outside CI)
+   * - With a large feed-forward capacitance the loop phase never reaches -180° in the sweep,
+       the stb deck's measure of that crossing failed, and no figure of the bench was printed.
+     - minor
+     - The gain margin is read from the loop table by measure.stb, which prints f180_found = 0
+       and no gain margin when the phase stays above -180°. Every other figure is printed.
+     - tests ``test_gain_margin_of_three_equal_poles`` and
+       ``test_gain_margin_is_absent_when_the_phase_never_reaches_180``
+   * - Output noise had no bench. At ss_hot .noise of the enabled buffer gave 100.6 nV/√Hz at
+       10 kHz against the 100 nV/√Hz budget, and the mirror made 56% of the noise power there,
+       16% of it flicker.
+     - serious
+     - The noise bench prints the density at 10 kHz and 1 MHz, the rms noise from 10 Hz to
+       10 MHz and the three largest contributors at 10 kHz and over the band. The mirror units
+       went from l = 3 um to l = 4 um, which lowers their gm and adds gate area: 96.9 nV/√Hz
+       at ss_hot, at a cost of 0.11 in damping (1.142 at ff_hot) and 1.5 deg of phase margin
+       (doc/failures.rst).
+     - project row output_noise_10k (five corners); stretch rows output_noise_10k_low and
+       output_noise_rms, missed and pending; the noise budget at every crossing
+   * - The model bench held a copy of the first cut's pair unit (w = 100 um, l = 0.5 um, nf = 4),
+       so its pair_gm_us read 3506 uS at fs_hot_low against 97.6 uS. The decks it wrote lived
+       in Python strings, the model's defaults came from an old cut, the model started from 0 V
+       where the transistors leave VOUT at 12 to 37 mV, and τ2 came from the phase alone. The
+       model row had the least margin of all rows (14.1% at fs_hot_low against 15%).
+     - minor
+     - The bench reads the pair units and the tail fingers from the netlist as simulated, its
+       decks are files in benches/ that measure/model.py fills in, and one runner
+       (measure/ngspice.py) serves it and measure/small_step.py. The model holds the
+       transistors' VOUT at release (vhold, from a short run up to release), ω_T and τ2 are
+       fitted together to the magnitude and the phase near crossover, and its defaults are the
+       bench's tt parameters. settle_err_pct at fs_hot_low fell to 12.0%.
+     - row model_agreement; stretch row model_agreement_high (at most 10%), missed at
+       fs_hot_low and pending; tests in tests/test_model_bench.py
+   * - The bias starter's xmst is a strong device in parallel with the weak kick, not a series
+       switch, so the core runs at 1.6 to 2.2 times its settled current one clock after start.
+     - minor
+     - The startup bench prints core_at_bias_ratio, and the comment says what each starter
+       device is. The attempts to mend it are recorded in doc/failures.rst: a series path
+       with the kick at l = 2.5, 3 and 3.5 um, an lvt sense pull-down, a current push into
+       ngate, and a landing detector that trips earlier. None met 0.8 to 1.2 at every corner
+       with release_lead still met, so the starter stays as drawn.
+     - project row core_at_bias, missed and pending with its figures
+   * - When EN falls after settling, VREF dips through its 10 kΩ source, and only the rising
+       edges were printed.
+     - minor
+     - The wake bench takes EN low 4.4 us after it rose and prints vref_fall_kick_mv beside
+       vref_rise_kick_mv. The stretch row vref_kick judges the larger of the two, and the
+       datasheet states both at every corner.
+     - stretch row vref_kick, missed and pending; tests
+       ``test_vref_kick_is_the_larger_edge_in_either_order`` and ``test_wake_needs_en_falling``
+   * - In a supply ramp at ss_cold the core starts at VDDA ≈ 1.59 V, 30 mV under the supply
+       minimum, and the start-up's mismatch run was at tt alone.
+     - minor
+     - The startup bench prints core_start_vdda_v, and bias_startup_mismatch also runs 30
+       samples at ss_cold.
+     - row bias_startup_mismatch at tt and ss_cold; the datasheet's startup figures
+   * - The documents had drifted: the datasheet's generated tables named a CI machine's path,
+       the crossings section named another commit than the record, the crossings table called
+       three wake runs the worst over 42, README gave the ff_hot power-down current as the
+       worst, nothing said why signoff prints "met on the schematic" on the wake rows,
+       measure.wake's usage named an option it does not have, a failure note gave the load
+       switch as 160 um, a VDDA ramp with EN already high was not described, and size comments
+       carried corner figures.
+     - minor
+     - Each corrected. The generated tables name their run folder inside the checkout and its
+       commit, the per-corner figures are generated tables, and ``make ramp-enabled`` records
+       the ramp with every enable high (records/ramp_enabled.log), which the datasheet states
+       as outside the required sequence.
+     - test ``test_tables_name_the_run_inside_its_checkout``; this document
+   * - Three block scripts defined their own transistor commands, with two finger-pitch rules,
+       and the run records sat in doc/ beside the manual.
+     - minor
+     - layout/draw.tcl holds fet, geo, strip, gate, tie and dummy with the generator's own
+       pitch rule, and all four block scripts source it. Every GDS was compared by strmxor
+       before and after the move and was unchanged. The records are in records/, each naming
+       its generator.
+     - lvs of each block in its configuration; ``make layout``
+
+What was run for this table: ``signoff run signoff/altrefbuffer.toml`` at commit 4f4ac20, every
+analog block extracted, ``make crossings`` at commit ef5e29e (records/crossings.log, 42
+crossings, no miss), ``make pair-inversion``, ``make tail-current`` and ``make ramp-enabled``
+on the same circuits, the altref_amp and altref_bias configurations after their changes, and
+``signoff sim`` of single benches at single corners while the repairs were made. The schematic
+trials of the mirror and of the landing detector ran from scratch configurations that are not
+kept. Not run: any extraction with wire resistance, the crossings with mismatch samples, and
+``make small-step`` on the resized mirror, so records/small_step.log is still the record of
+commit 2064219.

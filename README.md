@@ -23,41 +23,53 @@ the bias currents and the amplifier one clock apart and raises READY at count 20
 
 ## Results
 
-`.ci/run` on a clean clone of commit fcde044 with an empty HOME passed on 2026-12-25 in 258 s:
-SIGNOFF PASS for altref_amp, altref_bias, altref_div and altref_pd, and SIGNOFF OPEN for
-altrefbuffer, whose one open item is the planted fault cc_quarter_phase_margin, which the phase
-margin row does not catch. signoff/pending also lists two stretch rows that are not met and gate
-nothing (loop_gain_high, vref_kick).
-Every row of the specification and every project row is met. The analog rows simulate all four
-analog blocks from their capacitance-only extraction, at tt, ss_cold, ss_hot, ff_hot and
-fs_hot_low (fs, 1.62 V, 125 °C, passives low). The datasheet has every row.
+The figures below are from `.ci/run` on a clean clone of commit CICOMMIT with an empty HOME
+(CITIME s), with altref_amp, altref_bias, altref_div and altref_pd simulated from their
+capacitance-only extraction at tt, ss_cold, ss_hot, ff_hot and fs_hot_low (fs, 1.62 V, 125 °C,
+passives low). altref_amp, altref_bias, altref_div and altref_pd give SIGNOFF PASS, and
+altrefbuffer gives SIGNOFF OPEN: every row of the specification is met, and two project rows are
+not, both on signoff/pending with their figures. The input pair runs in moderate inversion, at
+0.57 to 0.68 of the gm/Id it reaches in weak inversion, against the project's target of 0.8,
+which is out of reach within the loop-gain and damping budgets (pair_weak_inversion). The bias
+core runs at 1.6 to 2.2 times its settled current one clock after its start, against 0.8 to 1.2
+(core_at_bias). The stretch rows that are not met are listed there too.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | wake_time | at most 2 us | 1.21 us | ss_cold |
-| phase_margin | at least 60 deg | 87.0 deg | fs_hot_low |
-| damping | at least 1 | 1.26 | ff_hot |
-| psrr_10k | at least 40 dB | 64.5 dB | fs_hot_low |
-| output_error | within 1.5% | 0.81% | tt, mean + 3 sigma of 30 samples |
-| iq_on | at most 250 uA | 126.4 uA | tt (200.3 uA at ff_hot) |
-| iq_off | at most 1 uA | 0.248 uA | ff_hot |
-| model_agreement | at most 15% | 14.1% | fs_hot_low |
-| loop_gain (project row) | at least 54 dB | 55.4 dB | ss_cold |
+| phase_margin | at least 60 deg | 85.5 deg | fs_hot_low |
+| damping | at least 1 | 1.14 | ff_hot |
+| psrr_10k | at least 40 dB | 63.0 dB | fs_hot_low |
+| output_error | within 1.5% | -0.88% | tt, mean - 3 sigma of 30 samples |
+| iq_on | at most 250 uA | 126.4 uA | tt (200.4 uA at ff_hot) |
+| iq_off | at most 1 uA | 0.248 uA | ff_hot (0.294 uA at fs_hot_low) |
+| model_agreement | at most 15% | 12.0% | fs_hot_low |
+| loop_gain (project row) | at least 54 dB | 55.9 dB | ss_cold |
+| output_noise_10k (project row) | at most 100 nV/√Hz | 96.9 nV/√Hz | ss_hot |
 | core_start (project row) | at most 1 us | 0.138 us | ss_cold |
-| release_lead (project row) | within 0.1 V | 0.030 V | ss_hot |
-| model_settle_time (project row) | at most 1 us | 0.84 us | ss_cold |
+| release_lead (project row) | within 0.1 V | -0.050 V | fs_hot_low |
+| model_settle_time (project row) | at most 1 us | 0.83 us | ss_cold |
+| pair_weak_inversion (project row, pending) | at least 0.8 | 0.566 | ss_cold |
+| core_at_bias (project row, pending) | 0.8 to 1.2 | 2.21 | ss_hot |
 | sequencer_bench | no failed check | 0 of 23 | tt |
 | flow setup and hold slack | at least 0 | 0.155 ns (hold) | fast corner |
 | flow_routing | no violation | 0 | |
 
-altref_amp is 10024 um², altref_bias 3865.1 um², altref_div 1261.3 um² and altref_pd 1261.4
-um². `make crossings` runs the stb, psrr, supply and startup benches at 42 crossings of the
-specification's ranges, outside CI, and doc/crossings.log holds no miss: PSRR at 10 kHz is at
-least 64.5 dB and the loop gain at least 55.4 dB at every one.
+signoff prints the wake-up rows as "met on the schematic" although every analog block is
+simulated from its extraction, because the three enable buffers between the sequencer and the
+analog top (sky130_fd_sc_hd__buf_2) come from the kit's SPICE netlist, which has no layout in
+the project.
+
+altref_amp is 10691 um², altref_bias 3865.1 um², altref_div 1261.3 um² and altref_pd 1261.4
+um². `make crossings` runs the stb, psrr, supply, startup and noise benches at 42 crossings of
+the specification's ranges, outside CI, and records/crossings.log (commit ef5e29e) holds no
+miss: PSRR at 10 kHz is at least 63.0 dB, the loop gain at least 55.9 dB, the damping at least
+1.136 and the noise at 10 kHz at most 96.9 nV/√Hz at every one.
 
 The reference manual is [doc/datasheet.rst](doc/datasheet.rst): pins, sequence, every row of the
-specification with its figures over the corners, the pole record, mismatch, crossings, the model,
-the sequencer's tests and flow, and the layouts.
+specification with its figures at every corner, stability and the input pair's inversion level,
+noise, mismatch, crossings, the model and the tail current, the sequencer's tests and flow, and
+the layouts.
 
 ## Setting up
 
@@ -80,8 +92,9 @@ The plot is `make wake`: the wake bench at tt with every analog block extracted.
 
 ## Layout
 
-The four analog blocks are drawn by the Magic scripts in layout/ and pass DRC, LVS and
-extraction in their own configurations (CI run of fcde044). From the left: altref_amp,
+The four analog blocks are drawn by the Magic scripts in layout/, which take their drawing
+commands from layout/draw.tcl, and pass DRC, LVS and extraction in their own configurations
+(CI run of CICOMMIT). From the left: altref_amp,
 altref_bias, altref_div and altref_pd, drawn by `make layout-png`.
 
 <img src="doc/altref_amp_layout.png" alt="altref_amp layout" width="260"> <img src="doc/altref_bias_layout.png" alt="altref_bias layout" width="240"> <img src="doc/altref_div_layout.png" alt="altref_div layout" width="180"> <img src="doc/altref_pd_layout.png" alt="altref_pd layout" width="180">
@@ -102,23 +115,26 @@ altref_bias, altref_div and altref_pd, drawn by `make layout-png`.
 
 | Bench | Source | What it runs |
 |---|---|---|
-| wake | benches/wake.sp, post `measure.wake` | whole macro with the sequencer in d_cosim (Verilator), EN rising 5 ns after a CLK edge; also VREF's kick and VOUT's step at en_bias |
+| wake | benches/wake.sp, post `measure.wake` | whole macro with the sequencer in d_cosim (Verilator), EN rising 5 ns after a CLK edge and falling 4.4 us later; also VREF's kicks at both edges and VOUT's step at en_bias |
 | small_step | benches/small_step.sp, post `measure.small_step` | a 10 mV step on VREF's source after wake-up, less the same run without it, for `make small-step`; no row |
-| stb | benches/stb.sp, post `measure.stb` | Tian's probe between the divider tap and the inverting input, the loop gain, the pair's VSD and the first stage's gain, then the closed-loop response for the damping fit |
+| stb | benches/stb.sp, post `measure.stb` | Tian's probe between the divider tap and the inverting input, the loop gain, the pair's VSD and the first stage's gain, the closed-loop response for the damping fit, and a copy of one pair unit swept down to 10 pA for its gm/Id against its plateau |
 | psrr | benches/psrr.sp | AC on VDDA with the enables high |
+| noise | benches/noise.sp, post `measure.noise` | .noise of the enabled, unclocked buffer with the 10 kΩ source and 2 pF, its largest contributors at 10 kHz and from 10 Hz to 10 MHz |
 | supply, outerr | benches/enable.sp | EN low, then the enables stepped high (outerr with 30 mismatch samples) |
-| startup | benches/startup.sp | VDDA ramped with en_start high, the time from the ramp's end to a working core, each release step, then a re-enable |
-| model | `measure.model` | the model's parameters from the transistors, then model and transistors released together, at each corner |
+| startup | benches/startup.sp | VDDA ramped with en_start high, the time from the ramp's end to a working core and the supply at its start, each release step, then a re-enable and the core's current at its en_bias |
+| model | `measure.model` with benches/model_loop.sp, model_release.sp and model_alone.sp | the model's parameters from the transistors, then model and transistors released together, at each corner |
 | logic | benches/logic.sh, benches/sequencer.sp | the Icarus reset and sequence test, then the sequencer in d_cosim (Verilator) around the model, self-checking |
 | flow | flow/run.sh | OpenROAD-flow-scripts on sky130_fd_sc_hd, slack at the slow and fast corners with a 5% derate |
 
-Runs outside CI, each recorded in doc/ with its generator named in its first line:
-`make crossings` (doc/crossings.log), `make stb-poles` (doc/stb_poles.log), `make small-step`
-(doc/small_step.log and doc/small_step.png), `make model-sweep`
-(doc/model_sweep.log) and `make psrr-core-off` (doc/psrr_core_held_off.log). `make datasheet`
-draws the datasheet's plots and writes its two tables from a sign-off run, and `make layout-png`
-and `make flow-png` draw the layout pictures.
+Runs outside CI are recorded in records/, each with its generator and commit named in its first
+lines: `make crossings` (crossings.log), `make pair-inversion` (pair_inversion.log and
+doc/datasheet_pair_gm_id.png), `make tail-current` (tail_current.log and
+doc/datasheet_tail_current.png), `make ramp-enabled` (ramp_enabled.log), `make stb-poles`
+(stb_poles.log), `make small-step` (small_step.log and doc/small_step.png), `make model-sweep`
+(model_sweep.log) and `make psrr-core-off` (psrr_core_held_off.log). `make datasheet` draws the
+datasheet's plots and writes its generated tables from a sign-off run, and `make layout-png` and
+`make flow-png` draw the layout pictures.
 
 Design failures met so far are in [doc/failures.rst](doc/failures.rst), and the reviews of the
-plan, the first transistor cut and the drawn core in
+plan, the first transistor cut, the drawn core and the drawn blocks in
 [doc/design_review.rst](doc/design_review.rst).
