@@ -470,3 +470,25 @@ phase_margin catches cc_quarter_phase_margin and its row left signoff/pending. T
 the fault's damping of 0.369 to 0.568 are from ``signoff run -j 2 signoff/altrefbuffer.toml --only
 faults`` with every block extracted, in which charger_off still gives release_lead 0.132 V at
 ss_cold.
+
+Input pair called weak inversion
+--------------------------------
+
+The netlist and the datasheet called the input pair weak inversion after the resize for
+headroom, which had taken it into moderate inversion. The stb bench now sweeps a copy of one
+pair unit at the pair's own VSD and temperature down to 10 pA, and prints pair_wi_ratio, its
+gm/Id at the operating point over the largest it reaches. With every analog block extracted it
+is 0.57 to 0.68 over the five corners (``signoff run signoff/altrefbuffer.toml`` at 4f4ac20).
+The documents state that level, and the row pair_weak_inversion (at least 0.8) is pending as out
+of reach, with the analysis in the datasheet's section on the input pair.
+
+Crossings counted pending rows as misses
+----------------------------------------
+
+The first ``make crossings`` on the resized mirror reported a miss at every crossing for the stb
+and startup benches, because signoff sim exits with 1 while pair_weak_inversion or core_at_bias
+is missed, and both are pending. Its first line also read "with uncommitted changes", because
+the run rewrites corners/crossings.toml, which is tracked. corners/crossings.py now reads
+signoff/pending, prints a pending row as pending and counts it as no miss, and leaves its own
+configuration out of the check for uncommitted changes. The record was then made again at
+ef5e29e with no miss.

@@ -14,7 +14,7 @@ import sys
 import numpy as np
 
 from .stb import PLATEAU_FLOOR, inversion
-from .waveform import MeasurementError, locate, read_table, trace
+from .waveform import MeasurementError, labelled, locate, read_table, trace
 
 DECADES = (1e-6, 1e-7, 1e-8, 1e-9, 1e-10)
 TARGET = 0.8
@@ -85,12 +85,7 @@ def main(argv=None):
     parser.add_argument("--plot", metavar="PNG")
     args = parser.parse_args(argv)
     try:
-        runs = []
-        for item in args.runs:
-            corner, separator, folder = item.partition("=")
-            if not separator or not corner or not folder:
-                raise MeasurementError(f"{item}: expected CORNER=FOLDER")
-            runs.append((corner, folder))
+        runs = labelled(args.runs)
         if args.plot:
             plot(args.plot, runs)
         else:

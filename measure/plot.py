@@ -12,7 +12,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from .waveform import MeasurementError, read_table, trace  # noqa: E402
+import numpy as np  # noqa: E402
+
+from .waveform import MeasurementError, crossing, read_table, trace  # noqa: E402
 
 
 def main(argv=None):
@@ -27,11 +29,16 @@ def main(argv=None):
         vout = trace(table, "v(vout)", args.table)
         enables = [(name, trace(table, name, args.table))
                    for name in ("v(en)", "v(en_amp)", "v(ready)")]
+        # the settled output is read just before EN falls, after which VOUT is discharged
+        enable = enables[0][1]
+        high = 0.5 * float(np.max(enable))
+        t_off = crossing(time, enable, high, rising=False,
+                         after=crossing(time, enable, high, name="v(en)"), name="v(en)")
     except MeasurementError as error:
-        print(f"measure.plot: {error}", file=sys.stderr)
+        print(f"measure.plot: {args.table}: {error}", file=sys.stderr)
         return 1
 
-    final = vout[-1]
+    final = float(np.mean(vout[(time >= t_off - 0.2) & (time < t_off)]))
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True,
                                           gridspec_kw={"height_ratios": [2, 1]})
     upper.plot(time, vout, color="black", linewidth=1.2, label="VOUT")
