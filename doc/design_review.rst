@@ -871,8 +871,8 @@ otherwise.
        its generator.
      - lvs of each block in its configuration; ``make layout``
 
-What was run for this table: ``signoff run signoff/altrefbuffer.toml`` at commit 4f4ac20, every
-analog block extracted, ``make crossings`` at commit ef5e29e (records/crossings.log, 42
+What was run for this table: ``signoff run signoff/altrefbuffer.toml`` at commit 4f4ac20 and
+``.ci/run`` on a clean clone of commit fa1faa1 (426 s), every analog block extracted, ``make crossings`` at commit ef5e29e (records/crossings.log, 42
 crossings, no miss), ``make pair-inversion``, ``make tail-current`` and ``make ramp-enabled``
 on the same circuits, the altref_amp and altref_bias configurations after their changes, and
 ``signoff sim`` of single benches at single corners while the repairs were made. The schematic

@@ -23,8 +23,8 @@ the bias currents and the amplifier one clock apart and raises READY at count 20
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit CICOMMIT with an empty HOME
-(CITIME s), with altref_amp, altref_bias, altref_div and altref_pd simulated from their
+The figures below are from `.ci/run` on a clean clone of commit fa1faa1 with an empty HOME
+(426 s), with altref_amp, altref_bias, altref_div and altref_pd simulated from their
 capacitance-only extraction at tt, ss_cold, ss_hot, ff_hot and fs_hot_low (fs, 1.62 V, 125 °C,
 passives low). altref_amp, altref_bias, altref_div and altref_pd give SIGNOFF PASS, and
 altrefbuffer gives SIGNOFF OPEN: every row of the specification is met, and two project rows are
@@ -94,7 +94,7 @@ The plot is `make wake`: the wake bench at tt with every analog block extracted.
 
 The four analog blocks are drawn by the Magic scripts in layout/, which take their drawing
 commands from layout/draw.tcl, and pass DRC, LVS and extraction in their own configurations
-(CI run of CICOMMIT). From the left: altref_amp,
+(CI run of fa1faa1). From the left: altref_amp,
 altref_bias, altref_div and altref_pd, drawn by `make layout-png`.
 
 <img src="doc/altref_amp_layout.png" alt="altref_amp layout" width="260"> <img src="doc/altref_bias_layout.png" alt="altref_bias layout" width="240"> <img src="doc/altref_div_layout.png" alt="altref_div layout" width="180"> <img src="doc/altref_pd_layout.png" alt="altref_pd layout" width="180">
