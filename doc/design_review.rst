@@ -847,7 +847,10 @@ otherwise.
        minimum, and the start-up's mismatch run was at tt alone.
      - minor
      - The startup bench prints core_start_vdda_v, and bias_startup_mismatch also runs 30
-       samples at ss_cold.
+       samples at ss_cold. At ss_cold the core starts at 1.626 V, at the top of the ramp with
+       its 10 mV ripple, 0.138 us after the ramp's end, and the least core current over the
+       ss_cold samples is 11.98 uA. No circuit change was made, and the datasheet states the
+       small margin.
      - row bias_startup_mismatch at tt and ss_cold; the datasheet's startup figures
    * - The documents had drifted: the datasheet's generated tables named a CI machine's path,
        the crossings section named another commit than the record, the crossings table called

@@ -17,6 +17,16 @@ import numpy as np  # noqa: E402
 from .waveform import MeasurementError, crossing, read_table, trace  # noqa: E402
 
 
+def finish(figure, axes, png, title):
+    """Title, grid and legend of a one-axis plot, saved at the records' resolution."""
+    axes.set_title(title, fontsize=10)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    os.makedirs(os.path.dirname(os.path.abspath(png)), exist_ok=True)
+    figure.savefig(png, dpi=80)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.plot")
     parser.add_argument("table")

@@ -253,6 +253,8 @@ def plot(png, free, held):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    from .plot import finish
+
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     colours = {}
     for style, runs in (("-", free), ("--", held)):
@@ -271,12 +273,7 @@ def plot(png, free, held):
     axes.set_xlim(0, 900)
     axes.set_xlabel("time from the 10 mV step on VREF's source (ns)")
     axes.set_ylabel("|VOUT - final| / step (%)")
-    axes.set_title("small step, altref_amp and altref_div extracted", fontsize=10)
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(loc="upper right", fontsize=8)
-    figure.tight_layout()
-    os.makedirs(os.path.dirname(os.path.abspath(png)), exist_ok=True)
-    figure.savefig(png, dpi=80)
+    finish(figure, axes, png, "small step, altref_amp and altref_div extracted")
 
 
 def main(argv=None):

@@ -130,6 +130,8 @@ def plot(png, record_path, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    from .plot import finish
+
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     for corner, (ratios, times, today, knee_index) in read_record(record_path).items():
         line, = axes.semilogx(ratios, times, "-", marker=".", linewidth=1.0, label=corner)
@@ -143,12 +145,7 @@ def plot(png, record_path, title):
     axes.set_xticks([], minor=True)
     axes.set_xlabel("I_M / S (V)")
     axes.set_ylabel("0.1% settling from release (us)")
-    axes.set_title(title, fontsize=10)
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(loc="upper right", fontsize=8)
-    figure.tight_layout()
-    os.makedirs(os.path.dirname(os.path.abspath(png)), exist_ok=True)
-    figure.savefig(png, dpi=80)
+    finish(figure, axes, png, title)
 
 
 def main(argv=None):
