@@ -7,8 +7,8 @@ xst tail bias_b tsrc vdda sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8
 
 * input pair
 * The pair runs in moderate inversion, at about 0.6 of the gm/Id it reaches in deep weak
-* inversion. Getting within 0.8 of that needs tens of times less current density, which costs
-* loop gain or damping. The n-well on vdda keeps the pair's VSD where its |VGS| is least.
+* inversion. Getting within 0.8 of that needs several to a hundred times less current density,
+* which costs loop gain or damping. The n-well on vdda keeps the pair's VSD where its |VGS| is least.
 * four units a side for a two-dimensional common centroid
 xm1a n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 200 um2 a side for offset, l = 2 for gds
 xm1b n1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ unit of m1

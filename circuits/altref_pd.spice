@@ -30,6 +30,6 @@ xm17 pgate start vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.5
 xm18 ngate start_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xm1
 
 * output discharge
-xm19 vout amp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ low enough in resistance that the load's current lifts vout only slightly before en_amp
+xm19 vout amp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ holds vout against the load's current between en_bias and en_amp, the step is in the datasheet
 
 .ends

@@ -32,7 +32,7 @@ First review of the plan
      - serious
      - no hand formula is relied on: the stb bench fits the closed-loop poles. C1 is about
        0.45 pF, chiefly the 0.34 pF gate of M6, and the far closed-loop pole lies at 15 to
-       21 MHz (doc/stb_poles.log)
+       21 MHz (records/stb_poles.log)
      - damping and phase_margin rows (stb)
    * - 3
      - Damping read from VREF's closed-loop response includes the pole of the 10 kΩ source with
@@ -92,7 +92,7 @@ First review of the plan
      - minor
      - AC benches print the core current and VOUT, and no AC figure unless VOUT is within 1.5%
        of 1.2 V
-     - ``make psrr-core-off`` (recorded in doc/psrr_core_held_off.log: no PSRR figure)
+     - ``make psrr-core-off`` (recorded in records/psrr_core_held_off.log: no PSRR figure)
    * - 12
      - Tian's probe cannot go inside the included top.
      - minor
@@ -173,11 +173,11 @@ and ff_hot, unless the row says otherwise.
      - README.md said that higher-order fits read the far poles as a pair near critical
        damping, and presented the wake bench's damping_tail beside the damping row.
      - serious
-     - ``make stb-poles`` writes doc/stb_poles.log, the closed-loop poles and zeros at every fit
+     - ``make stb-poles`` writes records/stb_poles.log, the closed-loop poles and zeros at every fit
        order from (2,0) to (6,4) at the four corners; README.md states the caveat from that
        record and labels damping_tail as a two-pole model fitted to a response with one
        dominant real pole
-     - doc/stb_poles.log (outside CI); ``test_pole_record_finds_two_real_poles_and_refuses_garble``
+     - records/stb_poles.log (outside CI); ``test_pole_record_finds_two_real_poles_and_refuses_garble``
    * - 3
      - The landing detector compares one diode unit against one degenerated unit, so a
        mismatch draw could trip the done latch early and stall the core. The startup bench
@@ -681,7 +681,7 @@ otherwise.
        PSRR at 10 kHz is at least 64.5 dB (fs_hot_low) and VOUT stays within 0.03% of its
        mean, so every budget for headroom and gain holds.
      - rows loop_gain (five corners) and psrr_10k; stb figures pair_vsd_v and
-       first_stage_gain_db; fifth corner fs_hot_low; doc/crossings.log (42 crossings, psrr
+       first_stage_gain_db; fifth corner fs_hot_low; records/crossings.log (42 crossings, psrr
        at each)
    * - Whether a pole-zero doublet sits beside the dominant closed-loop pole was unsettled. The
        (6,4) fit of the pole record read the lowest pole at tt as a pair at 4.27 MHz beside a
@@ -697,7 +697,7 @@ otherwise.
        settling: with the gate lines free 0.1% settling of the step is shorter at every corner
        (333 ns against 380 ns held at tt, 517 ns against 641 ns at ss_cold), and the wake-up
        rows keep their margin. No mend was made.
-     - doc/small_step.log and doc/small_step.png (outside CI); datasheet, Stability
+     - records/small_step.log and doc/small_step.png (outside CI); datasheet, Stability
    * - In the startup bench's supply ramp at ss_cold the bias's done latch set at VDDA 0.885 V
        with the core off, the starter was disabled, and the core started from leakage only
        after the ramp ended. The bench read that as started.
@@ -743,7 +743,7 @@ otherwise.
        ``test_file_that_is_not_utf8_text_fails``; row iq_on_every_corner; flow figures vddd_power_slow_uw and
        vddd_power_fast_uw
 
-What was run for this table: ``make crossings`` at commit 2064219 (doc/crossings.log), ``make
+What was run for this table: ``make crossings`` at commit 2064219 (records/crossings.log), ``make
 small-step`` and ``make stb-poles`` on the same circuits, the stb, wake, startup, supply and model
 benches through ``signoff sim`` at the five corners while the repairs were made, and ``.ci/run``
 on a clean clone of commit fcde044. The operating points of every amplifier device were read
@@ -882,4 +882,5 @@ on the same circuits, the altref_amp and altref_bias configurations after their 
 trials of the mirror and of the landing detector ran from scratch configurations that are not
 kept. Not run: any extraction with wire resistance, the crossings with mismatch samples, and
 ``make small-step`` on the resized mirror, so records/small_step.log is still the record of
-commit 2064219.
+commit 2064219. records/crossings.log and records/stb_poles.log now hold the runs named here,
+and the earlier sections of this document name the runs of their own time.

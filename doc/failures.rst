@@ -492,3 +492,11 @@ the run rewrites corners/crossings.toml, which is tracked. corners/crossings.py 
 signoff/pending, prints a pending row as pending and counts it as no miss, and leaves its own
 configuration out of the check for uncommitted changes. The record was then made again at
 ef5e29e with no miss.
+
+Wake plot would have read the discharged output
+-----------------------------------------------
+
+Once the wake bench took EN low after settling, measure/plot.py (``make wake``) still took the
+settled output as VOUT's last point, which is then discharged to 0 V, so its 0.1% band would
+have been drawn at 0 V. It now reads the settled output over the 0.2 us before EN falls. The
+fault was found on reading the script after the bench change, before any plot was committed.
