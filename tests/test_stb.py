@@ -1,3 +1,7 @@
+import re
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -81,3 +85,47 @@ def test_density_cut_for_four_fifths_of_the_plateau():
     ratio = table["pair_gm"] / current
     cut = pair_inversion.density_cut(current, ratio, float(ratio.max()))
     assert cut == pytest.approx(3.2, rel=0.03)
+
+
+# known loop of tests/cases/known_loop.sp: a = -1000 with a pole at 1 kHz, driving 1 pF
+# through 20 kohm
+KNOWN_GAIN = 1000.0
+KNOWN_POLES_HZ = (1 / (2 * np.pi * 1e6 * 159.155e-12), 1 / (2 * np.pi * 20e3 * 1e-12))
+
+
+def known_margin():
+    def gain(frequency):
+        return KNOWN_GAIN / np.prod([np.hypot(1, frequency / pole) for pole in KNOWN_POLES_HZ])
+
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if gain(middle) > 1 else (low, middle)
+    phase = sum(np.degrees(np.arctan(low / pole)) for pole in KNOWN_POLES_HZ)
+    return 180 - phase, low
+
+
+def probe_deck(root):
+    """The known loop with the stb bench's probe and its loop-gain lines, from the probe's two
+    injections up to the printed margin."""
+    bench = (root / "benches" / "stb.sp").read_text().splitlines()
+    probe = [line for line in bench if line.split()[:1] in (["vprobe"], ["iprobe"])]
+    start = next(index for index, line in enumerate(bench) if line.strip() == "* voltage injection")
+    stop = next(index for index, line in enumerate(bench) if line.strip().startswith("* loop gain table"))
+    circuit = (root / "tests" / "cases" / "known_loop.sp").read_text()
+    return "\n".join(["known loop through the stb probe", circuit, *probe, ".option num_threads=1", ".control",
+                      *bench[start:stop], ".endc", ".end", ""])
+
+
+def test_probe_reads_the_margin_of_a_known_loop(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    deck = tmp_path / "known_loop.sp"
+    deck.write_text(probe_deck(root))
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                         cwd=tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    printed = dict(re.findall(r"^(pm_deg|ugf_mhz) = ([-+.\deE]+)$", run.stdout, re.M))
+    assert set(printed) == {"pm_deg", "ugf_mhz"}, run.stdout
+    margin, crossover = known_margin()
+    assert float(printed["pm_deg"]) == pytest.approx(margin, abs=0.1)
+    assert float(printed["ugf_mhz"]) * 1e6 == pytest.approx(crossover, rel=1e-3)
