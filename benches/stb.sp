@@ -81,10 +81,11 @@ if abs(vout_v - v(level)) < 0.015 * v(level)
   let tv_keep = tv
 
   * current injection into the tap
+  * i(vprobe) flows on into the inverting input and the rest of the unit current into the divider
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
   ac dec 40 1k 1g
-  let ti = -(1 - i(vprobe))/i(vprobe)
+  let ti = (1 - i(vprobe))/i(vprobe)
 
   * double injection
   let loop = ({ac1.tv_keep}*ti - 1)/({ac1.tv_keep} + ti + 2)
