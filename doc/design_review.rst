@@ -63,8 +63,7 @@ First review of the plan
      - The fault "Rz shorted" cannot fail phase_margin.
      - serious
      - the stability fault is Cc at a quarter of its area
-     - faults ``cc_quarter_phase_margin`` (not caught, listed in signoff/pending) and
-       ``cc_quarter_damping``
+     - faults ``cc_quarter_phase_margin`` and ``cc_quarter_damping``
    * - 8
      - A tail-finger fault moves model and transistors together, so no row fails.
      - serious
@@ -776,7 +775,8 @@ benches with sel = 1.
      - Tap switches of w = 10 um, l = 0.15 um (w = 4 um gave 1.02 kΩ at ss_cold, see
        doc/failures.rst), 0.157 to 0.367 kΩ over the corners. Cc rises by a third at 0.9 V
        through a switched MIM unit. The damping is 1.163 at worst at 0.9 V (fs_hot_low) and
-       1.126 at 1.2 V (ff_hot), the phase margin 86.9 and 86.2 degrees.
+       1.126 at 1.2 V (ff_hot), the phase margin 77.7 and 76.6 degrees (fs_hot_low, ``make
+       signoff`` on a clean clone of commit 4a0a69f).
      - rows tap_switch_resistance, damping_0v9, phase_margin_0v9, damping and phase_margin
        at five corners
    * - 17
@@ -1031,3 +1031,23 @@ says otherwise.
        CDL's top circuit alone (build/flow/altref_seq.gds and altref_seq.cdl). With the flow's
        own GDS, LVS left every signal port open.
      - lvs of altref_macro, and flow/run.sh fails if a label lies on no drawn metal
+
+Review of the loop probe
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 46
+     - The stb bench's current loop gain carried a minus sign too many, so phase margin,
+       unity-gain frequency and gain margin read wrong, as do those quoted above from earlier
+       runs.
+     - serious
+     - Sign removed, phase margin 76.6 deg at worst
+     - ``test_probe_reads_the_margin_of_a_known_loop``

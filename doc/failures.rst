@@ -563,3 +563,23 @@ everything after the corner's colon from the first piece, which dropped the firs
 line (t_wake_us) from records/en_low.log. It was seen on reading the record before it was
 committed. Both new record targets now break the line after the colon first, and the record was
 written again from the same simulation log.
+
+Loop gain read with the wrong sign of the current ratio
+-------------------------------------------------------
+
+The stb bench opens the loop with a voltage source from the divider tap to the inverting input
+and injects its AC current into the tap, so i(vprobe) flows on into the inverting input and the
+rest into the divider. The deck took the current loop gain of the double injection as
+-(1 - i(vprobe))/i(vprobe), with a minus sign too many. At low frequency the inverting input
+draws almost no current and the result is the voltage loop gain either way, so the loop gain row
+was right, but near crossover both gain and phase were wrong. A loop of known margin, an
+amplifier of gain -1000 with a pole at 1 kHz driving 1 pF through 20 kΩ (82.95 deg), read 94.93
+deg through the deck's lines. The current loop gain is now (1 - i(vprobe))/i(vprobe), and the
+same loop reads 82.95 deg in test_probe_reads_the_margin_of_a_known_loop, which runs the bench's
+own probe and loop-gain lines. At the five corners the phase margin is now 76.56 to 82.23 deg
+where the deck read 86.21 to 88.97 deg, and the gain margin 29.6 to 34.6 dB where it read 16.4
+to 21.4 dB (``make signoff`` on a clean clone of commit 4a0a69f, every analog block extracted).
+With one Cc unit the phase margin is now 40.8 to 57.1 deg, so phase_margin catches
+cc_quarter_phase_margin. The phase margins, unity-gain frequencies and gain margins in the
+earlier notes of this document were read before the fix, and their phase margins are about 6 to
+10 degrees high.

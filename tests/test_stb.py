@@ -110,11 +110,13 @@ def probe_deck(root):
     injections up to the printed margin."""
     bench = (root / "benches" / "stb.sp").read_text().splitlines()
     probe = [line for line in bench if line.split()[:1] in (["vprobe"], ["iprobe"])]
-    start = next(index for index, line in enumerate(bench) if line.strip() == "* voltage injection")
-    stop = next(index for index, line in enumerate(bench) if line.strip().startswith("* loop gain table"))
+    labels = [line.strip() for line in bench]
+    start = labels.index("* voltage injection")
+    stop = next(index for index, label in enumerate(labels)
+                if label.startswith("* loop gain table"))
     circuit = (root / "tests" / "cases" / "known_loop.sp").read_text()
-    return "\n".join(["known loop through the stb probe", circuit, *probe, ".option num_threads=1", ".control",
-                      *bench[start:stop], ".endc", ".end", ""])
+    return "\n".join(["known loop through the stb probe", circuit, *probe, ".option num_threads=1",
+                      ".control", *bench[start:stop], ".endc", ".end", ""])
 
 
 def test_probe_reads_the_margin_of_a_known_loop(tmp_path):

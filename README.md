@@ -26,25 +26,25 @@ at 0.9 V, and READY returns 20 clocks after the switch.
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 65b9ba0 with an empty HOME
-(1174 s), with altref_amp, altref_bias, altref_div and altref_pd simulated from their
-capacitance-only extraction at tt, ss_cold, ss_hot, ff_hot and fs_hot_low (fs, 1.62 V, 125 °C,
-passives low). altref_macro, the whole macro, gives SIGNOFF PASS: DRC, LVS of the whole,
-extraction, its LEF and the wake-up row on the extracted macro with the sequencer from its
-transistors, 1.205 us at worst (ss_cold). altref_amp, altref_bias, altref_div and altref_pd give
-SIGNOFF PASS, and altrefbuffer gives SIGNOFF OPEN: every row of the specification is met at both levels, and two
-project rows are not, both on signoff/pending with their figures. The input pair runs in
-moderate inversion, at 0.57 to 0.68 of the gm/Id it reaches in weak inversion, against the
-project's target of 0.8, which is out of reach within the loop-gain and damping budgets
-(pair_weak_inversion). The bias core runs at 1.6 to 2.25 times its settled current one clock
-after its start, against 0.8 to 1.2 (core_at_bias). The planted fault cc_quarter_phase_margin is
-not caught, and the stretch rows that are not met are listed there too.
+The figures below are from `make signoff` on a clean clone of commit 4a0a69f, with
+altref_amp, altref_bias, altref_div and altref_pd simulated from their capacitance-only
+extraction at tt, ss_cold, ss_hot, ff_hot and fs_hot_low (fs, 1.62 V, 125 °C, passives low).
+altref_macro, the whole macro, gives SIGNOFF PASS: DRC, LVS of the whole, extraction, its LEF and
+the wake-up row on the extracted macro with the sequencer from its transistors, 1.205 us at worst
+(ss_cold). altref_amp, altref_bias, altref_div and altref_pd give SIGNOFF PASS, and altrefbuffer
+gives SIGNOFF OPEN: every row of the specification is met at both levels, and two project rows
+are not, both on signoff/pending with their figures. The input pair runs in moderate inversion,
+at 0.57 to 0.68 of the gm/Id it reaches in weak inversion, against the project's target of 0.8,
+which is out of reach within the loop-gain and damping budgets (pair_weak_inversion). The bias
+core runs at 1.6 to 2.25 times its settled current one clock after its start, against 0.8 to 1.2
+(core_at_bias). The stretch rows that are not met are listed there too, and every planted fault
+is caught.
 
 | Row | Limit | Worst at 1.2 V | Worst at 0.9 V |
 |---|---|---|---|
 | wake_time | at most 2 us | 1.207 us (ss_cold) | 1.206 us (ss_cold) |
 | wake_overshoot | at most 0.5% | 0.040% (ff_hot) | 0.002% (ss_hot) |
-| phase_margin | at least 60 deg | 86.2 deg (fs_hot_low) | 86.9 deg (fs_hot_low) |
+| phase_margin | at least 60 deg | 76.6 deg (fs_hot_low) | 77.7 deg (fs_hot_low) |
 | damping | at least 1 | 1.126 (ff_hot) | 1.163 (fs_hot_low) |
 | psrr_10k | at least 40 dB | 63.3 dB (fs_hot_low) | 73.5 dB (ss_cold) |
 | output level | within 1.5% | 1.1993 V (fs_hot_low) | 0.8997 V (ff_hot) |
@@ -74,11 +74,13 @@ the project. The macro's own wake-up row (signoff/altref_macro.toml) is judged o
 extracted layout, the sequencer included, and signoff prints it as met.
 
 The macro is 274.9 um by 180.4 um (49601 um²), from the figures line of signoff/altref_macro.toml
-in the same CI run. Inside it altref_amp is 10691 um², altref_bias 3865.1 um², altref_div 1697
+in the same run. Inside it altref_amp is 10691 um², altref_bias 3865.1 um², altref_div 1697
 um², altref_pd 1669.5 um² and the routed sequencer 3600 um². `make crossings` runs the stb, psrr,
 supply, startup and noise benches at 42 crossings of the specification's ranges at 1.2 V, outside
-CI, and records/crossings.log (commit 13cfc3c, every analog block extracted) holds no miss: PSRR at 10 kHz is at least 63.3 dB, the loop gain at least 56.1 dB, the damping at least
-1.121 and the noise at 10 kHz at most 97.2 nV/√Hz at every one.
+CI, and records/crossings.log (commit 4a0a69f, every analog block extracted) holds no miss:
+PSRR at 10 kHz is at least 63.3 dB, the loop gain at least 56.1 dB, the phase margin at least
+76.6 degrees, the damping at least 1.121 and the noise at 10 kHz at most 97.2 nV/√Hz at every
+one.
 
 The reference manual is [doc/datasheet.rst](doc/datasheet.rst): pins, sequence, every row of the
 specification with its figures at every corner, stability and the input pair's inversion level,
@@ -116,7 +118,7 @@ from its transistors.
 
 The four analog blocks are drawn by the Magic scripts in layout/, which take their drawing
 commands from layout/draw.tcl, and pass DRC, LVS and extraction in their own configurations
-(CI run of 65b9ba0). From the left: altref_amp,
+(the same run). From the left: altref_amp,
 altref_bias, altref_div and altref_pd, drawn by `make layout-png`.
 
 <img src="doc/altref_amp_layout.png" alt="altref_amp layout" width="260"> <img src="doc/altref_bias_layout.png" alt="altref_bias layout" width="240"> <img src="doc/altref_div_layout.png" alt="altref_div layout" width="180"> <img src="doc/altref_pd_layout.png" alt="altref_pd layout" width="180">
