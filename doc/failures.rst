@@ -583,3 +583,13 @@ With one Cc unit the phase margin is now 40.8 to 57.1 deg, so phase_margin catch
 cc_quarter_phase_margin. The phase margins, unity-gain frequencies and gain margins in the
 earlier notes of this document were read before the fix, and their phase margins are about 6 to
 10 degrees high.
+
+Macro wake bench past its time-out
+----------------------------------
+
+A clean-clone run of ``.ci/run`` stopped the macro's wake bench at tt after its 20 minutes, so
+wake_time of signoff/altref_macro.toml had no value there and the configuration failed. The
+bench simulates the whole extracted macro with the sequencer from its transistors. Its five
+corners start together, and in that run the other four took 17.5 to 19 minutes. Alone at tt it
+took 12.4 minutes (``signoff sim signoff/altref_macro.toml wake --corner tt``). Its time-out is
+now 40 minutes, and the bench and its rows are unchanged.
