@@ -369,9 +369,10 @@ and the model bench runs from a clean supply.
      - 1.62 V
      - 125 °C
 
-The table below is written by ``make datasheet`` from ``make signoff`` on a clean clone of
-commit 4a0a69f, and so are the tables of figures at every corner further on. Least and greatest are taken over the corners a row runs
-at. For output_error they are the mean minus and plus three standard deviations of 30 mismatch
+The table below is written by ``make datasheet`` from ``make signoff`` in a clone of commit
+4a0a69f, and so are the tables of figures at every corner further on. ``.ci/run`` on a clean clone
+of commit 5fdd01b with an empty HOME gave the same figure for every row. Least and greatest are
+taken over the corners a row runs at. For output_error they are the mean minus and plus three standard deviations of 30 mismatch
 samples at tt (output_error_0v9 likewise at 0.9 V), and for bias_startup_mismatch the least
 and greatest of its 30 samples at tt and 30 at ss_cold. Typical is the tt figure where the row
 has one. Rows ending in _0v9 run their benches with SEL high, at 0.9 V. In rows marked transistors,

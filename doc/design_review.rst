@@ -776,7 +776,7 @@ benches with sel = 1.
        doc/failures.rst), 0.157 to 0.367 kΩ over the corners. Cc rises by a third at 0.9 V
        through a switched MIM unit. The damping is 1.163 at worst at 0.9 V (fs_hot_low) and
        1.126 at 1.2 V (ff_hot), the phase margin 77.7 and 76.6 degrees (fs_hot_low, ``make
-       signoff`` on a clean clone of commit 4a0a69f).
+       signoff`` in a clone of commit 4a0a69f).
      - rows tap_switch_resistance, damping_0v9, phase_margin_0v9, damping and phase_margin
        at five corners
    * - 17

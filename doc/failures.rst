@@ -578,7 +578,7 @@ deg through the deck's lines. The current loop gain is now (1 - i(vprobe))/i(vpr
 same loop reads 82.95 deg in test_probe_reads_the_margin_of_a_known_loop, which runs the bench's
 own probe and loop-gain lines. At the five corners the phase margin is now 76.56 to 82.23 deg
 where the deck read 86.21 to 88.97 deg, and the gain margin 29.6 to 34.6 dB where it read 16.4
-to 21.4 dB (``make signoff`` on a clean clone of commit 4a0a69f, every analog block extracted).
+to 21.4 dB (``make signoff`` in a clone of commit 4a0a69f, every analog block extracted).
 With one Cc unit the phase margin is now 40.8 to 57.1 deg, so phase_margin catches
 cc_quarter_phase_margin. The phase margins, unity-gain frequencies and gain margins in the
 earlier notes of this document were read before the fix, and their phase margins are about 6 to

@@ -26,7 +26,7 @@ at 0.9 V, and READY returns 20 clocks after the switch.
 
 ## Results
 
-The figures below are from `make signoff` on a clean clone of commit 4a0a69f, with
+The figures below are from `make signoff` in a clone of commit 4a0a69f, with
 altref_amp, altref_bias, altref_div and altref_pd simulated from their capacitance-only
 extraction at tt, ss_cold, ss_hot, ff_hot and fs_hot_low (fs, 1.62 V, 125 °C, passives low).
 altref_macro, the whole macro, gives SIGNOFF PASS: DRC, LVS of the whole, extraction, its LEF and
