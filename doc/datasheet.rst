@@ -256,15 +256,15 @@ the synchronised SEL, so a change of SEL within two clocks of count 20 can let R
 one clock before it falls for the change.
 
 The level change rows are timed from the edge of the level select at the analog top's sel pin,
-which leads both switches' controls by one or two inverter delays, to the last exit from 0.1%
-of the new level. The wake bench changes SEL 3.3 us and 5.5 us after the start of its run, once
-the output has settled, and each row holds both directions within 2 us. VOUT must stay between
-the old level and the new one within 0.5% of the new level. It leaves that span only in a spike
-one to two nanoseconds after the switching edge: up to 0.39% on a change to 0.9 V, when the
+which leads both switches' controls by one or two inverter delays, to the last exit from 0.1% of
+the new level. The wake bench changes SEL 3.3 us and 5.5 us after the start of its run, once the
+output has settled, and each row holds both directions within 2 us. VOUT must stay between the
+old level and the new one within 0.5% of the new level. It leaves that span only in a spike one
+to two nanoseconds after the switching edge: up to 0.39% on a change to 0.9 V, when the
 switches' gates rise, and up to 0.23% on a change back (ff_hot), in the extracted waveforms of
-the sign-off run below. A trial that drove the switches make-before-break, with weak pull-downs in
-altref_pd, raised the spike at tt from 0.25% to 0.39% (``signoff sim`` of the wake bench on the
-schematic), and was not kept.
+the sign-off run below. A trial that drove the switches make-before-break, with weak pull-downs
+in altref_pd, raised the spike at tt from 0.25% to 0.39% (``signoff sim`` of the wake bench on
+the schematic), and was not kept.
 
 .. image:: datasheet_level_change.png
    :alt: VOUT through a change from 1.2 V to 0.9 V and back at tt, with the 0.1% band
@@ -370,12 +370,13 @@ and the model bench runs from a clean supply.
      - 125 °C
 
 The table below is written by ``make datasheet`` from ``make signoff`` in a clone of commit
-4a0a69f, and so are the tables of figures at every corner further on. ``.ci/run`` on a clean clone
-of commit 5fdd01b with an empty HOME gave the same figure for every row. Least and greatest are
-taken over the corners a row runs at. For output_error they are the mean minus and plus three standard deviations of 30 mismatch
-samples at tt (output_error_0v9 likewise at 0.9 V), and for bias_startup_mismatch the least
-and greatest of its 30 samples at tt and 30 at ss_cold. Typical is the tt figure where the row
-has one. Rows ending in _0v9 run their benches with SEL high, at 0.9 V. In rows marked transistors,
+4a0a69f, and so are the tables of figures at every corner further on. ``.ci/run`` on a clean
+clone of commit 5fdd01b with an empty HOME gave the same figure for every row. Least and
+greatest are taken over the corners a row runs at. For output_error they are the mean minus and
+plus three standard deviations of 30 mismatch samples at tt (output_error_0v9 likewise at
+0.9 V), and for bias_startup_mismatch the least and greatest of its 30 samples at tt and 30 at
+ss_cold. Typical is the tt figure where the row has one. Rows ending in _0v9 run their benches
+with SEL high, at 0.9 V. In rows marked transistors,
 altref_amp, altref_div, altref_bias and altref_pd are simulated from their capacitance-only
 extraction and the enable buffers from the kit's SPICE. signoff prints the wake rows as met on
 the schematic for that reason, because the enable buffers have no layout in the project. Rows
@@ -584,8 +585,8 @@ corners/crossings.toml, from signoff/altrefbuffer.toml, so that both simulate th
 blocks. Rows at the 0.9 V level are left out, so every crossing runs at 1.2 V.
 records/crossings.log is its record at commit 4a0a69f, with every analog block extracted, the
 two-tap divider and the switched Cc unit included. It holds no miss of a row or of a budget of
-the plan (headroom, gain, damping, PSRR and noise). The rows on signoff/pending are printed there as pending, and the pair's inversion
-ratio is printed and not judged.
+the plan (headroom, gain, damping, PSRR and noise). The rows on signoff/pending are printed
+there as pending, and the pair's inversion ratio is printed and not judged.
 
 .. list-table:: Worst figures over the 42 crossings (wake-up at three of them)
    :header-rows: 1

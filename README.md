@@ -26,19 +26,20 @@ at 0.9 V, and READY returns 20 clocks after the switch.
 
 ## Results
 
-The figures below are from `make signoff` in a clone of commit 4a0a69f, with
-altref_amp, altref_bias, altref_div and altref_pd simulated from their capacitance-only
-extraction at tt, ss_cold, ss_hot, ff_hot and fs_hot_low (fs, 1.62 V, 125 °C, passives low).
-altref_macro, the whole macro, gives SIGNOFF PASS: DRC, LVS of the whole, extraction, its LEF and
-the wake-up row on the extracted macro with the sequencer from its transistors, 1.205 us at worst
-(ss_cold). altref_amp, altref_bias, altref_div and altref_pd give SIGNOFF PASS, and altrefbuffer
-gives SIGNOFF OPEN: every row of the specification is met at both levels, and two project rows
-are not, both on signoff/pending with their figures. The input pair runs in moderate inversion,
-at 0.57 to 0.68 of the gm/Id it reaches in weak inversion, against the project's target of 0.8,
-which is out of reach within the loop-gain and damping budgets (pair_weak_inversion). The bias
-core runs at 1.6 to 2.25 times its settled current one clock after its start, against 0.8 to 1.2
-(core_at_bias). The stretch rows that are not met are listed there too, and every planted fault
-is caught.
+The figures below are from `make signoff` in a clone of commit 4a0a69f, with altref_amp,
+altref_bias, altref_div and altref_pd simulated from their capacitance-only extraction at tt,
+ss_cold, ss_hot, ff_hot and fs_hot_low (fs, 1.62 V, 125 °C, passives low). The verdicts are from
+`.ci/run` on a clean clone of commit 5fdd01b with an empty HOME (1668 s), which gave the same
+figure for every row. altref_macro, the whole macro, gives SIGNOFF PASS: DRC, LVS of the whole,
+extraction, its LEF and the wake-up row on the extracted macro with the sequencer from its
+transistors, 1.205 us at worst (ss_cold). altref_amp, altref_bias, altref_div and altref_pd give
+SIGNOFF PASS, and altrefbuffer gives SIGNOFF OPEN: every row of the specification is met at both
+levels, and two project rows are not, both on signoff/pending with their figures. The input pair
+runs in moderate inversion, at 0.57 to 0.68 of the gm/Id it reaches in weak inversion, against the
+project's target of 0.8, which is out of reach within the loop-gain and damping budgets
+(pair_weak_inversion). The bias core runs at 1.6 to 2.25 times its settled current one clock after
+its start, against 0.8 to 1.2 (core_at_bias). The stretch rows that are not met are listed there
+too, and every planted fault is caught.
 
 | Row | Limit | Worst at 1.2 V | Worst at 0.9 V |
 |---|---|---|---|
